@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was built. Each failing case below was worked by hand from the PDK's
+model cards, the plan was changed to answer it, and the last column names the run or test that now covers it.
+A row of the pending list is named where that run does not exist yet or its figure is not met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss_cold and 1.62 V the mux and clamp switches, as standard-threshold PMOS at a common mode of 0.55 VDDA,
+       have almost no gate drive, so their resistance and the I/Q phase it sets swing with threshold and ripple.
+     - sideband and ripple rows at ss_cold
+     - pfet_01v8_lvt switches with their wells at VCM, and VCM raised to 0.65 VDDA.
+     - ``sideband_wide`` and ``ripple_spurs`` at ss_cold (tx_wide); mux on-resistance in the chain testbench.
+   * - 2
+     - At ss_cold the summer's VSG, the output impedance, the headroom and the switch drive cannot all hold with
+       standard PMOS diodes once the output node's own capacitance and the degeneration drop are counted.
+     - amplitude at the corners
+     - pfet_01v8_lvt summer diodes, IB of 80 uA per side, 0.2 pF of the node's own in the impedance budget, the
+       degeneration drop in the headroom line.
+     - ``amplitude`` at every corner (tx_wide); Gm and tail VDS margins in the chain testbench.
+   * - 3
+     - At ff_hot the output sits near 1.4 V, so body effect and the summer's lower VSG leave the LVT mixer switches
+       almost no drive, and VDDA ripple modulates their resistance.
+     - amplitude and ripple at ff_hot
+     - The 16 mixer switches share one isolated p-well tied to DUMP, so VSB is near zero.
+     - ``amplitude`` and ``ripple_spurs`` at ff_hot (tx_wide).
+   * - 4
+     - The locked corners pair cold with high capacitance and hot with low, so gm and C drift cancel there. Hot with
+       high capacitance puts f0 at 0.75 fm and the output under budget, cold with low capacitance raises shaper HD3.
+     - amplitude at a crossing, spur margin
+     - IBIAS proportional to absolute temperature, so gm holds over temperature. f0 budget of 0.8 to 1.2 times
+       nominal. The crossings are run outside CI and kept as rows where they fail.
+     - ``f0_over_fm`` printed by the loops bench at every corner and range. The crossing runs are pending.
+   * - 5
+     - In the narrow range a fifth of the bias divides a strong-inversion gm by only 2.9, so f0 lands well above
+       fm and the narrow spur reaches -21 dBc. The MIM total also overran the area budget.
+     - narrow function and area
+     - Floating integrating capacitors in antiparallel halves, C times 10 and shaper bias times 1/4 (gm times 1/2),
+       Isq times 1/2, and the row ``spur_3fm_narrow``.
+     - shaper_narrow (``narrow_suppression``, ``spur_3fm_narrow``); ``f0_over_fm`` at range 0 (loops).
+   * - 6
+     - Model agreement on fixed seeds fails by chance when the model takes I/Q gain and phase at the shaper output,
+       because the mux, coupler and Gm add their own mismatch.
+     - model agreement
+     - The model's per-path gain and phase are fitted to the Gm drain currents of the same transistor run.
+     - ``model_agreement`` (pending: the model is not built yet).
+   * - 7
+     - A tx_wide run cut at 7.15 tone periods records inside the biquad's start-up, because release, clamp,
+       settling and the record take 8 to 10 periods.
+     - corrupts the sideband figure
+     - Nine tone periods with ENABLE placed just before a BBI edge. The measurement fails when the record does not
+       reach READY plus two periods.
+     - tx_wide, and the measurement tests ``test_short_record_fails``.
+   * - 8
+     - CI would hold 22 whole-circuit runs of 4 to 10 minutes and a carrier-rate yield run, well over its aim.
+     - CI time
+     - Eight mismatch samples, yield draws on the model's baseband part, 8 minutes of one core a tx_wide run.
+     - CPU time of one tx_wide run and wall time of the CI run, recorded in the README.
+   * - 9
+     - An I/Q budget of 1.2 degrees and 2% reaches only 97.3% of draws at 30 dBc, and the stated need for the
+       26 dBc worst-of-eight row was wrong.
+     - yield and acceptance bound
+     - 1.0 degree and 1.7% (f0 matched to 0.4% per path), 1.9 degrees for the 26 dBc row.
+     - ``sideband_mismatch`` (tx_wide, eight samples); ``model_yield`` (pending).
+   * - 10
+     - With RANGE opposite to range_q's reset value, the synchroniser changes range_q three to four periods after
+       ENABLE, which restarts the sequence and kicks the integrators.
+     - start-up at one range
+     - The RANGE synchroniser is never reset and runs while ENABLE is low, so range_q equals the pin at release.
+     - ``startup`` at both ranges; a logic testbench case with RANGE low at release (pending with ``ctrl_bench``).
+   * - 11
+     - With ENABLE already high at power-up the logic's flops start anywhere, the clamp may never be applied and
+       READY may be high while the coupler gates are far from VB_GM.
+     - function after such a power-up
+     - ENABLE is held low until both supplies are in range, and every state but the running one holds the clamp.
+     - A logic testbench case over all states (pending with ``ctrl_bench``); a start-up run from a supply ramp
+       (pending).

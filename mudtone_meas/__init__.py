@@ -1,0 +1,19 @@
+"""Coherent spectrum figures of mudtone's transient records."""
+
+from .record import MeasurementError, Record, read_record
+from .spectrum import harmonics, tone_bins
+from .transmitter import TransmitterFigures, transmitter_figures
+from .baseband import BasebandFigures, baseband_figures, image_rejection_db
+
+__all__ = [
+    "MeasurementError",
+    "Record",
+    "read_record",
+    "harmonics",
+    "tone_bins",
+    "TransmitterFigures",
+    "transmitter_figures",
+    "BasebandFigures",
+    "baseband_figures",
+    "image_rejection_db",
+]

@@ -1,0 +1,67 @@
+"""Plots the output spectrum of tx_wide runs near the carrier: python3 -m mudtone_meas.plot RUNS PNG."""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .record import MeasurementError, read_record
+from .spectrum import tone_bins
+from .transmitter import CARRIER_RATIO, POINTS_PER_CARRIER, record_start
+
+FM = 1.625e6
+PERIODS = 2
+SPAN = 8
+
+
+def spectrum(path):
+    record = read_record(path)
+    start = record_start(record, fm=FM)
+    points = PERIODS * CARRIER_RATIO * POINTS_PER_CARRIER
+    window = record.window(["v(outp)", "v(outn)"], start, PERIODS / FM, points)
+    bins = np.abs(tone_bins(window["v(outp)"] - window["v(outn)"]))
+    carrier = CARRIER_RATIO * PERIODS
+    offsets = np.arange(-SPAN * PERIODS, SPAN * PERIODS + 1)
+    return offsets / PERIODS, 20 * np.log10(np.maximum(bins[carrier + offsets], 1e-12) / 1e-3)
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m mudtone_meas.plot RUN_FOLDER PNG", file=sys.stderr)
+        return 2
+    runs = {}
+    for path in sorted(Path(argv[0]).rglob("tx_wide.raw")):
+        found = re.search(r"data=(\d)", str(path))
+        if found and "ripple=0.02" not in str(path):
+            runs.setdefault(int(found[1]), path)
+    if sorted(runs) != [0, 1]:
+        print(f"mudtone_meas.plot: no tx_wide runs for both symbols under {argv[0]}", file=sys.stderr)
+        return 1
+
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 2, figsize=(7, 3), sharey=True)
+    for axis, data in zip(axes, (0, 1)):
+        try:
+            offsets, levels = spectrum(runs[data])
+        except MeasurementError as error:
+            print(f"mudtone_meas.plot: {error}", file=sys.stderr)
+            return 1
+        axis.vlines(offsets, -120, levels, linewidth=1.5)
+        axis.set_ylim(max(-120, levels.max() - 80), levels.max() + 5)
+        axis.set_title(f"DATA = {data}")
+        axis.set_xlabel("offset from fc (fm)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("dB relative to 1 mV peak diff.")
+    figure.tight_layout()
+    figure.savefig(argv[1], dpi=90)
+    print(f"wrote {argv[1]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,60 @@
+import numpy as np
+import pytest
+
+from mudtone_meas import MeasurementError, baseband_figures, image_rejection_db, read_record
+from rawfile import write_raw
+
+FM = 81.25e3
+READY = 90e-6
+STOP = READY + 2.3 / FM
+
+
+def chain(path, gain=1.0, phase_deg=-90.0, third_i=0.0, third_q=0.0, stop=STOP):
+    time = np.arange(0, stop, 1 / (FM * 2048))
+    angle = 2 * np.pi * FM * time
+    in_phase = 20e-6 * np.cos(angle) + third_i * 20e-6 * np.cos(3 * angle)
+    quadrature = gain * 20e-6 * np.cos(angle + np.radians(phase_deg)) + third_q * 20e-6 * np.cos(3 * angle + 3 * np.radians(-90))
+    traces = {
+        "i(vsip)": 80e-6 + in_phase / 2,
+        "i(vsin)": 80e-6 - in_phase / 2,
+        "i(vsqp)": 80e-6 + quadrature / 2,
+        "i(vsqn)": 80e-6 - quadrature / 2,
+        "v(ready)": np.where(time > READY, 1.8, 0.0),
+    }
+    return read_record(write_raw(path, time, traces))
+
+
+def test_image_rejection_equation():
+    assert image_rejection_db(1.01, 1.0) == pytest.approx(39.96, abs=0.01)
+    assert image_rejection_db(1.0, 0.0) > 200
+
+
+def test_gain_and_phase_error(tmp_path):
+    figures = baseband_figures(chain(tmp_path / "a.raw", gain=1.01, phase_deg=-89.0), 0, FM)
+    assert figures.gain_error_db == pytest.approx(20 * np.log10(1.01), abs=1e-4)
+    assert figures.phase_error_deg == pytest.approx(1.0, abs=1e-3)
+    assert figures.irr_db == pytest.approx(39.96, abs=0.05)
+    assert figures.current_ua == pytest.approx(10.0, rel=0.01)
+
+
+def test_swapped_edge_is_an_image(tmp_path):
+    leading = chain(tmp_path / "a.raw", gain=1.01, phase_deg=89.0)
+    assert baseband_figures(leading, 0, FM).irr_db == pytest.approx(-39.96, abs=0.05)
+    assert baseband_figures(leading, 1, FM).irr_db == pytest.approx(39.96, abs=0.05)
+
+
+def test_factor_of_two_in_one_path(tmp_path):
+    figures = baseband_figures(chain(tmp_path / "a.raw", gain=2.0), 0, FM)
+    assert figures.gain_error_db == pytest.approx(6.02, abs=0.01)
+    assert figures.irr_db == pytest.approx(9.54, abs=0.01)
+
+
+def test_third_harmonic_image(tmp_path):
+    level = 10 ** (-30 / 20)
+    figures = baseband_figures(chain(tmp_path / "a.raw", third_i=level, third_q=level), 0, FM)
+    assert figures.spur3_dbc == pytest.approx(-30.0, abs=0.05)
+
+
+def test_short_record_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="not the window"):
+        baseband_figures(chain(tmp_path / "a.raw", stop=READY + 1.5 / FM), 0, FM)
