@@ -22,10 +22,15 @@ vsip dip dip_m 0
 vsin din din_m 0
 vsqp dqp dqp_m 0
 vsqn dqn dqn_m 0
-xmixer LO0 LO90 LO180 LO270 dip_m din_m dqp_m dqn_m OUTP OUTN dump mixer
-xsummer VDDA OUTP OUTN dump summer
-cload_p OUTP 0 0.5p
-cload_n OUTN 0 0.5p
+* each path gets its own mixer copy and summer, so the I and Q drains see equal loads
+xmixer_i VDDD 0 0 0 dip_m din_m idle_ip idle_in OUTP_I OUTN_I dump_i mixer
+xsummer_i VDDA OUTP_I OUTN_I dump_i summer
+xmixer_q 0 VDDD 0 0 idle_qp idle_qn dqp_m dqn_m OUTP_Q OUTN_Q dump_q mixer
+xsummer_q VDDA OUTP_Q OUTN_Q dump_q summer
+cload_ip OUTP_I 0 0.5p
+cload_in OUTN_I 0 0.5p
+cload_qp OUTP_Q 0 0.5p
+cload_qn OUTN_Q 0 0.5p
 
 .save v(READY) i(vsip) i(vsin) i(vsqp) i(vsqn)
 
