@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built. Each failing case below was worked by hand from the PDK's
-model cards, the plan was changed to answer it, and the last column names the run or test that now covers it.
+The failing cases below were found in a design review of the plan before any circuit was built, by hand
+arithmetic from the PDK's model cards. The plan was changed to answer each one, and the last column names the run or
+test that covers it now.
 A row of the pending list is named where that run does not exist yet or its figure is not met.
 
 .. list-table::
@@ -70,7 +71,7 @@ A row of the pending list is named where that run does not exist yet or its figu
        26 dBc worst-of-eight row was wrong.
      - yield and acceptance bound
      - 1.0 degree and 1.7% (f0 matched to 0.4% per path), 1.9 degrees for the 26 dBc row.
-     - ``sideband_mismatch`` (tx_wide, eight samples); ``model_yield`` (pending).
+     - ``sideband_mismatch`` (tx_wide, eight samples; not met, in the pending list); ``model_yield`` (pending).
    * - 10
      - With RANGE opposite to range_q's reset value, the synchroniser changes range_q three to four periods after
        ENABLE, which restarts the sequence and kicks the integrators.

@@ -32,8 +32,10 @@ def main(argv):
         return 2
     runs = {}
     for path in sorted(Path(argv[0]).rglob("tx_wide.raw")):
-        found = re.search(r"data=(\d)", str(path))
-        if found and "ripple=0.02" not in str(path):
+        folder = path.parent.name
+        found = re.search(r"data[=_](\d)", folder)
+        rippled = re.search(r"ripple[=_][0.]*[1-9]", folder)
+        if found and not rippled and "sample" not in folder and folder.startswith("tt"):
             runs.setdefault(int(found[1]), path)
     if sorted(runs) != [0, 1]:
         print(f"mudtone_meas.plot: no tx_wide runs for both symbols under {argv[0]}", file=sys.stderr)
@@ -57,6 +59,7 @@ def main(argv):
         axis.set_xlabel("offset from fc (fm)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("dB relative to 1 mV peak diff.")
+    figure.suptitle(f"tx_wide output spectrum, typical corner, from {argv[0]}", fontsize=9)
     figure.tight_layout()
     figure.savefig(argv[1], dpi=90)
     print(f"wrote {argv[1]}")

@@ -22,7 +22,33 @@ range at 81.25 kHz for 300 kHz channels. Nothing is trimmed.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from one run of `signoff run signoff/mudtone.toml` on the schematic (every block as
+transistors, the logic in Icarus), at the locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors
+and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). No figure comes from the model or
+from an extracted layout yet, because neither exists. Where a row names both symbols, the two figures are DATA = 0
+and DATA = 1.
+
+| Row | Limit | tt | ss_cold | ff_hot | Met |
+|---|---|---|---|---|---|
+| function_tt, function (tone_ok) | 1 | 1, 1 | 1, 1 | 1, 1 | yes |
+| sideband_wide (dBc, schematic) | at least 30 | 69.9, 70.5 | 65.1, 62.7 | 79.0, 77.7 | on the schematic; the extracted core is not drawn yet |
+| sideband_mismatch (dBc, worst of 8 samples) | at least 26 | 14.0 | | | no |
+| narrow_suppression (dB) | at least 30 | 86.2 | 73.7 | 87.9 | yes |
+| spur_3fm (dBc) | at most -24 | -33.7, -33.4 | -32.6, -32.3 | -31.4, -31.1 | yes |
+| spur_3fm_narrow (dBc) | at most -24 | -32.9 | -31.3 | -31.4 | yes |
+| ripple_spurs (dBc, 20 mV at 812.5 kHz) | at most -30 | -46.3 | -43.5 | -47.4 | yes |
+| amplitude (mV peak differential) | at least 10 | 24.4, 24.2 | 13.6, 13.5 | 37.6, 37.3 | yes |
+| power (mW, VDDA, wide) | at most 1.0 at tt | 0.724 | 0.517 | 1.001 | yes (tt only) |
+| biquad_stability (deg, wide / narrow) | at least 30 | 38.4 / 38.8 | 38.1 / 38.8 | 38.7 / 38.8 | yes |
+| cmfb_stability (deg, worst loop, wide / narrow) | at least 45 | 56.5 / 60.2 | 56.5 / 59.0 | 56.3 / 60.3 | yes |
+| startup (tone periods, worst node, wide / narrow) | at most 2 | 1.21 / 0.14 | 1.78 / 0.23 | 1.59 / 0.14 | yes |
+| f0/fm (loops, wide / narrow; a budget, not a row) | 0.8 to 1.2 of nominal | 0.867 / 0.882 | 0.757 / 0.698 | 0.975 / 1.065 | narrow ss_cold at 0.79 of nominal |
+| sideband_stretch (dBc, stretch) | at least 40 at tt | 69.9, 70.5 | | | yes |
+| model_agreement, model_yield, logic rows | | | | | not built yet, see the pending list |
+
+The eight mismatch samples gave 23.2, 36.5, 18.7, 25.8, 23.1, 16.2, 14.0 and 23.8 dBc. The likely cause is in the
+note on the mismatch run in `doc/notes/`. The output spectrum of the typical run is plotted in
+`doc/spectrum_tx_wide.png`.
 
 ## Pins
 
@@ -39,6 +65,28 @@ RESULTS_TABLE
 | IBIAS | input | 10 uA at 27 C into the pin, proportional to absolute temperature | reference current |
 | OUTP, OUTN | output | about VDDA - 0.7 V | differential tone into 0.5 pF per side |
 | READY | output | 0 to VDDD | 1 once the output has settled after ENABLE or a range change |
+
+## Sequencing
+
+The logic (`rtl/ctrl.sv`) runs on clk_bb, the buffered BBI. ENABLE low resets it, and the release passes a two-flop
+synchroniser. The shaper is then held (run low) and the Gm gates are clamped to VBGM for two tone periods while bias
+and common-mode loops settle. On the next rising edge the clamp opens and run rises together, so the coupling
+capacitors store only the shaper's offset. READY rises three periods later, about six tone periods after ENABLE.
+DATA passes a two-flop synchroniser, and sel changes on a rising clk_bb edge, near a zero crossing of the Q sine.
+The RANGE synchroniser is never reset and runs while ENABLE is low, so the range at release is the pin's. A later
+change of range restarts the sequence and drops READY.
+
+| Output | Meaning |
+|---|---|
+| sel | 1 crosses the Q pair (DATA = 1, fc + fm) |
+| clamp | 1 holds the Gm gates at VBGM; high in every state but running |
+| run | 1 lets the square-wave steer drive the biquads |
+| range_q | synchronised RANGE, to the capacitor banks and the bias scaling |
+| ready | 1 once the output has settled |
+
+In the transistor decks the logic runs in Icarus through ngspice's d_cosim (`spice/ctrl_logic.spice`), and its
+outputs reach the switches through the inbuf gate drivers. The input bridges switch at VDDD/2 with no unknown band,
+because an input passing through x is two rising edges in Verilog.
 
 ## Use
 
@@ -75,4 +123,19 @@ yet stands in `signoff/pending`, which CI prints. `.ci/run` installs what it use
 
 ## Cost
 
-COST_TEXT
+The figures are from the same sign-off run as the results, on this 8-core machine with eight ngspice runs at a
+time.
+
+| Item | Budget | Measured |
+|---|---|---|
+| one tx_wide run at tt (5.65 us simulated) | 8 min of one core | 18.8 to 20.4 min of one core |
+| the spec check of `signoff run` (all benches, corners and mismatch samples) | | 60.6 min |
+| the whole `signoff run`, with the two planted faults (18.6 min) | 30 min on 8 cores | 79.2 min |
+
+The whole-circuit transient is where the time goes. Seventeen tx_wide runs (three corners times two symbols, three
+ripple runs and eight mismatch samples) take about 5.5 core-hours, and the mixer fault adds two more. Each run
+takes about 270,000 time points, because the 40 ps carrier edges hold the step near 20 ps, and two thirds of its
+time is spent evaluating the models of about 360 transistors. The KLU solver is used. Device bypass and a looser
+relative tolerance were tried and rejected, because they lifted the numerical floor of the image bin to -47 and
+-37 dBc (see the note on the tx_wide CPU time in `doc/notes/`). Fewer devices in the input buffers and capacitor
+banks, and shorter settling before READY, are the next places to look.
