@@ -123,14 +123,16 @@ yet stands in `signoff/pending`, which CI prints. `.ci/run` installs what it use
 
 ## Cost
 
-The figures are from the same sign-off run as the results, on this 8-core machine with eight ngspice runs at a
-time.
+The first three figures are from the sign-off run that gave the results. The last is from `.ci/run` on a clean
+clone of the same sources, which ran the same checks in another order. Both ran on this 8-core machine with up to
+eight ngspice runs at a time.
 
 | Item | Budget | Measured |
 |---|---|---|
 | one tx_wide run at tt (5.65 us simulated) | 8 min of one core | 18.8 to 20.4 min of one core |
 | the spec check of `signoff run` (all benches, corners and mismatch samples) | | 60.6 min |
 | the whole `signoff run`, with the two planted faults (18.6 min) | 30 min on 8 cores | 79.2 min |
+| the whole `.ci/run` on a clean clone (spec 37.1 min, faults 12.9 min) | 30 min on 8 cores | 50.1 min |
 
 The whole-circuit transient is where the time goes. Seventeen tx_wide runs (three corners times two symbols, three
 ripple runs and eight mismatch samples) take about 5.5 core-hours, and the mixer fault adds two more. Each run
