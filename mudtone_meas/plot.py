@@ -7,8 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .record import MeasurementError, read_record
-from .spectrum import tone_bins
-from .transmitter import CARRIER_RATIO, POINTS_PER_CARRIER, record_start
+from .transmitter import CARRIER_RATIO, output_bins
 
 FM = 1.625e6
 PERIODS = 2
@@ -16,11 +15,7 @@ SPAN = 8
 
 
 def spectrum(path):
-    record = read_record(path)
-    start = record_start(record, fm=FM)
-    points = PERIODS * CARRIER_RATIO * POINTS_PER_CARRIER
-    window = record.window(["v(outp)", "v(outn)"], start, PERIODS / FM, points)
-    bins = np.abs(tone_bins(window["v(outp)"] - window["v(outn)"]))
+    bins, _ = output_bins(read_record(path), FM, PERIODS)
     carrier = CARRIER_RATIO * PERIODS
     offsets = np.arange(-SPAN * PERIODS, SPAN * PERIODS + 1)
     return offsets / PERIODS, 20 * np.log10(np.maximum(bins[carrier + offsets], 1e-12) / 1e-3)

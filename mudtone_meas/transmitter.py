@@ -44,6 +44,15 @@ def record_start(record, ready="v(ready)", margin=0.1, fm=1.625e6):
     return record.crossing(ready, high / 2) + margin / fm
 
 
+def output_bins(record, fm, periods=2, start=None, outputs=("v(outp)", "v(outn)"), extra=()):
+    """Magnitudes of the differential output's bins over whole tone periods, and the resampled window."""
+    if start is None:
+        start = record_start(record, fm=fm)
+    points = periods * CARRIER_RATIO * POINTS_PER_CARRIER
+    window = record.window([*outputs, *extra], start, periods / fm, points)
+    return np.abs(tone_bins(window[outputs[0]] - window[outputs[1]])), window
+
+
 def transmitter_figures(record, data, fm, periods=2, start=None, outputs=("v(outp)", "v(outn)"),
                         supply=("v(vdda)", "i(vsense)")):
     """Figures over a coherent window of whole tone periods; data 1 wants fc + fm, data 0 wants fc - fm."""
@@ -51,11 +60,7 @@ def transmitter_figures(record, data, fm, periods=2, start=None, outputs=("v(out
         raise MeasurementError(f"data must be 0 or 1, not {data}")
     if periods % 2:
         raise MeasurementError("the window needs an even number of tone periods for the fm/2 ripple bins")
-    if start is None:
-        start = record_start(record, fm=fm)
-    points = periods * CARRIER_RATIO * POINTS_PER_CARRIER
-    window = record.window([*outputs, *supply], start, periods / fm, points)
-    bins = np.abs(tone_bins(window[outputs[0]] - window[outputs[1]]))
+    bins, window = output_bins(record, fm, periods, start, outputs, supply)
 
     carrier = CARRIER_RATIO * periods
     side = 1 if data else -1
