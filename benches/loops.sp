@@ -3,6 +3,7 @@ mudtone shaper loop stability and natural frequency
 .include ../spice/bias.spice
 .include ../spice/ota_fc.spice
 .include ../spice/capbank.spice
+.include ../spice/shaper_path.spice
 .include ../spice/shaper.spice
 
 .param range=1
@@ -38,7 +39,7 @@ rgate gate 0 1g
 .ends
 
 * closed loops, driven by a differential current into v1
-xdut vdda 0 bbi bbib bbq bbqb run runb rng rngb vcm ish_i ish_q isq_i isq_q vi2p vi2n vq2p vq2n shaper
+xdut vdda 0 bbi bbib bbq bbqb run runb rng vcm ish_i ish_q isq_i isq_q vi2p vi2n vq2p vq2n shaper
 xlip vi2p nextstage
 xlin vi2n nextstage
 xlqp vq2p nextstage

@@ -4,6 +4,7 @@ mudtone startup: bias and common-mode nodes from enable, carrier held
 .include ../spice/inbuf.spice
 .include ../spice/ota_fc.spice
 .include ../spice/capbank.spice
+.include ../spice/shaper_path.spice
 .include ../spice/shaper.spice
 .include ../spice/mux.spice
 .include ../spice/coupler.spice

@@ -4,6 +4,7 @@ mudtone tx_wide: whole modulator, wide range, one data symbol
 .include ../spice/inbuf.spice
 .include ../spice/ota_fc.spice
 .include ../spice/capbank.spice
+.include ../spice/shaper_path.spice
 .include ../spice/shaper.spice
 .include ../spice/mux.spice
 .include ../spice/coupler.spice

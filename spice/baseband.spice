@@ -1,4 +1,4 @@
-.subckt mudtone_baseband VDDA VDDD VSS BBI BBQ DATA RANGE ENABLE IBIAS READY dip din dqp dqn
+.subckt mudtone_baseband VDDA VDDD VSS BBI BBQ DATA RANGE ENABLE IBIAS READY dip din dqp dqn en
 
 * input buffers, logic and gate drivers
 xinbuf VDDD VSS BBI BBQ DATA RANGE ENABLE bb_i bb_ib bb_q bb_qb clk_bb data_d range_d en_d en enb
@@ -9,7 +9,7 @@ xctrl clk_bb en_d data_d range_d sel_l clamp_l run_l rng_l ready_l ctrl_logic vd
 xbias VDDA VSS IBIAS en enb rng rngb VCM VBGM ish_i ish_q isq_i isq_q igm_i igm_q bias
 
 * sine shapers
-xshaper VDDA VSS bb_i bb_ib bb_q bb_qb run runb rng rngb VCM ish_i ish_q isq_i isq_q vi2p vi2n vq2p vq2n shaper
+xshaper VDDA VSS bb_i bb_ib bb_q bb_qb run runb rng VCM ish_i ish_q isq_i isq_q vi2p vi2n vq2p vq2n shaper
 
 * sign swap, coupling and gm stages
 xmux_i VCM vi2p vi2n VSS VDDD mip min mux

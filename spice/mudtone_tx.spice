@@ -1,8 +1,8 @@
 .subckt mudtone_tx VDDA VDDD VSS LO0 LO90 LO180 LO270 BBI BBQ DATA RANGE ENABLE IBIAS OUTP OUTN READY
 
-xbaseband VDDA VDDD VSS BBI BBQ DATA RANGE ENABLE IBIAS READY dip din dqp dqn mudtone_baseband
+xbaseband VDDA VDDD VSS BBI BBQ DATA RANGE ENABLE IBIAS READY dip din dqp dqn en mudtone_baseband
 xmixer LO0 LO90 LO180 LO270 dip din dqp dqn OUTP OUTN dump mixer
-xsummer VDDA OUTP OUTN dump summer
+xsummer VDDA OUTP OUTN dump en summer
 
 * estimated wire loads
 cw_dip dip VSS 20f

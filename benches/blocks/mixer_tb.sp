@@ -44,7 +44,7 @@ cqn qn 0 {cdrain}
 
 * device under test
 xmix lo0 lo90 lo180 lo270 ip in qp qn outp outn dump mixer
-xsum vdda outp outn dump summer
+xsum vdda outp outn dump vdda summer
 
 * power amplifier input and wiring
 clp outp 0 {cload}

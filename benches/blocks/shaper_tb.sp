@@ -2,6 +2,7 @@ shaper block testbench, wide range, transient
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../spice/ota_fc.spice
 .include ../../spice/capbank.spice
+.include ../../spice/shaper_path.spice
 .include ../../spice/shaper.spice
 
 .param vdd=1.8
@@ -32,7 +33,7 @@ vbbib bbib 0 pulse({vddd} 0 0 {edge} {edge} {period/2-edge} {period})
 vbbq bbq 0 pulse(0 {vddd} {period/4} {edge} {edge} {period/2-edge} {period})
 vbbqb bbqb 0 pulse({vddd} 0 {period/4} {edge} {edge} {period/2-edge} {period})
 
-xdut vdda 0 bbi bbib bbq bbqb run runb rng rngb vcm ish_i ish_q isq_i isq_q vi2p vi2n vq2p vq2n shaper
+xdut vdda 0 bbi bbib bbq bbqb run runb rng vcm ish_i ish_q isq_i isq_q vi2p vi2n vq2p vq2n shaper
 
 * next-stage load per output
 .subckt nextstage in
