@@ -1,5 +1,4 @@
 mudtone shaper loop stability and natural frequency
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/bias.spice
 .include ../spice/ota_fc.spice
 .include ../spice/capbank.spice

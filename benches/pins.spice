@@ -25,7 +25,9 @@ rlo270 lo270_s LO270 200
 * tone, data, range and enable, 1 kohm and 1 ns (10 to 90%)
 vbbi bbi_s 0 pulse(0 {vddd} {tfirst} 1.25n 1.25n {tbb/2 - 1.25n} {tbb})
 vbbq bbq_s 0 pulse(0 {vddd} {tfirst + tbb/4} 1.25n 1.25n {tbb/2 - 1.25n} {tbb})
-vdata data_s 0 {data*vddd}
+* data flips to the other symbol flip_periods tone periods after the first bbi edge
+.param tflip={tfirst + flip_periods*tbb}
+vdata data_s 0 pwl(0 {data*vddd} {tflip} {data*vddd} {tflip + 1.25n} {(1 - data)*vddd})
 vrange range_s 0 {range*vddd}
 * enable rises just before the second bbi edge, so the range synchroniser has seen one edge
 venable enable_s 0 pwl(0 0 {tenable} 0 {tenable + 1.25n} {vddd})

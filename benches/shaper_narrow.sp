@@ -1,5 +1,4 @@
-mudtone shaper_narrow: baseband chain in the narrow range, Gm drain currents through static mixer switches
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+mudtone shaper_narrow: baseband chain, Gm drain currents through static mixer switches, param range
 .include ../spice/bias.spice
 .include ../spice/inbuf.spice
 .include ../spice/ota_fc.spice
@@ -15,17 +14,20 @@ mudtone shaper_narrow: baseband chain in the narrow range, Gm drain currents thr
 .include ../spice/baseband.spice
 
 .param vdd=1.8 vddd=1.8 data=0 ripple=0
+.param flip_periods=1e6
 .param range=0 lo_run=0
 .include pins.spice
 
-xchain VDDA VDDD 0 BBI BBQ DATA RANGE ENABLE IBIAS READY dip din dqp dqn en mudtone_baseband
 vsip dip dip_m 0
 vsin din din_m 0
 vsqp dqp dqp_m 0
 vsqn dqn dqn_m 0
-* each path gets its own mixer copy and summer, so the I and Q drains see equal loads
+* Each path gets its own mixer copy and summer, so the I and Q drains see equal loads. The chain
+* stands after one mixer and summer, as in mudtone_tx, so that a mismatch sample draws the same
+* baseband devices as the same sample of tx_wide.
 xmixer_i VDDD 0 0 0 dip_m din_m idle_ip idle_in OUTP_I OUTN_I dump_i mixer
 xsummer_i VDDA OUTP_I OUTN_I dump_i en summer
+xchain VDDA VDDD 0 BBI BBQ DATA RANGE ENABLE IBIAS READY dip din dqp dqn en mudtone_baseband
 xmixer_q 0 VDDD 0 0 idle_qp idle_qn dqp_m dqn_m OUTP_Q OUTN_Q dump_q mixer
 xsummer_q VDDA OUTP_Q OUTN_Q dump_q en summer
 cload_ip OUTP_I 0 0.5p
@@ -35,9 +37,12 @@ cload_qn OUTN_Q 0 0.5p
 
 .save v(READY) i(vsip) i(vsin) i(vsqp) i(vsqn)
 
+.csparam tstop={tfirst + 9.3*tbb}
+.csparam tmax={tbb/600}
+
 .control
-* ready about 6 tone periods after enable, then a two-period record with margin
-tran 20n 114u 0 20n
+* ready about 7 tone periods after the first bbi edge, then a two-period record with margin
+tran $&tmax $&tstop 0 $&tmax
 write shaper_narrow.raw v(READY) i(vsip) i(vsin) i(vsqp) i(vsqn)
 .endc
 .end

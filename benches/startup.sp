@@ -1,5 +1,4 @@
 mudtone startup: bias and common-mode nodes from enable, carrier held
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/bias.spice
 .include ../spice/inbuf.spice
 .include ../spice/ota_fc.spice
@@ -16,6 +15,7 @@ mudtone startup: bias and common-mode nodes from enable, carrier held
 .include ../spice/mudtone_tx.spice
 
 .param vdd=1.8 vddd=1.8 data=0 ripple=0
+.param flip_periods=1e6
 .param range=1 lo_run=0
 .include pins.spice
 

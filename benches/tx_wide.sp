@@ -1,5 +1,4 @@
-mudtone tx_wide: whole modulator, wide range, one data symbol
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+mudtone tx_wide: whole modulator, wide range, both symbols in one run
 .include ../spice/bias.spice
 .include ../spice/inbuf.spice
 .include ../spice/ota_fc.spice
@@ -18,20 +17,24 @@ mudtone tx_wide: whole modulator, wide range, one data symbol
 * KLU factors this netlist about twice as fast as the default solver
 .option klu
 
-.param vdd=1.8 vddd=1.8 data=1 ripple=0
+.param vdd=1.8 vddd=1.8 data=0 ripple=0
 .param range=1 lo_run=1
+* READY rises on the seventh bbi edge after the first. DATA flips half a period before it, so
+* the synchroniser passes it to sel on the ninth edge, two periods after READY.
+.param flip_periods=6.5
 .include pins.spice
 
 xdut VDDA VDDD 0 LO0 LO90 LO180 LO270 BBI BBQ DATA RANGE ENABLE IBIAS OUTP OUTN READY mudtone_tx
 cload_p OUTP 0 0.5p
 cload_n OUTN 0 0.5p
 
-.save v(OUTP) v(OUTN) v(READY) v(VDDA) i(vsense)
+.save v(OUTP) v(OUTN) v(READY) v(VDDA) i(vsense) v(DATA) v(xdut.xbaseband.sel)
+.csparam tstop={tfirst + 11.15*tbb}
 
 .control
-* nine tone periods: ready about 6 after enable, then a two-period record with margin
-tran 100p 5.65u
-write tx_wide.raw v(OUTP) v(OUTN) v(READY) v(VDDA) i(vsense)
+* two records of two tone periods, one before the swap and one after it
+tran 100p $&tstop
+write tx_wide.raw v(OUTP) v(OUTN) v(READY) v(VDDA) i(vsense) v(DATA) v(xdut.xbaseband.sel)
 rusage totcputime
 .endc
 .end

@@ -2,7 +2,7 @@
 
 from .record import MeasurementError, Record, read_record
 from .spectrum import harmonics, tone_bins
-from .transmitter import TransmitterFigures, transmitter_figures
+from .transmitter import TransmitterFigures, TwoSymbolFigures, symbol_records, transmitter_figures, two_symbol_figures
 from .baseband import BasebandFigures, baseband_figures, image_rejection_db
 
 __all__ = [
@@ -13,6 +13,9 @@ __all__ = [
     "tone_bins",
     "TransmitterFigures",
     "transmitter_figures",
+    "TwoSymbolFigures",
+    "symbol_records",
+    "two_symbol_figures",
     "BasebandFigures",
     "baseband_figures",
     "image_rejection_db",

@@ -7,19 +7,33 @@ from pathlib import Path
 
 from .baseband import baseband_figures
 from .record import MeasurementError, read_record
-from .transmitter import transmitter_figures
+from .transmitter import two_symbol_figures
 
-TONES = {"transmitter": 1.625e6, "baseband": 81.25e3}
+WIDE_TONE = 1.625e6
+NARROW_TONE = 81.25e3
 RAW_NAMES = {"transmitter": "tx_wide.raw", "baseband": "shaper_narrow.raw"}
 
 
 def parse(argv):
     parser = argparse.ArgumentParser(prog="python3 -m mudtone_meas")
-    parser.add_argument("kind", choices=sorted(TONES))
+    parser.add_argument("kind", choices=sorted(RAW_NAMES))
     parser.add_argument("--raw", help="raw file (default: the bench's raw file in $SIGNOFF_DIR)")
-    parser.add_argument("--data", type=int, help="data bit of the run (default: $SIGNOFF_DATA)")
-    parser.add_argument("--fm", type=float, help="tone frequency in Hz")
+    parser.add_argument("--data", type=int, help="baseband: data bit of the run (default: $SIGNOFF_DATA)")
+    parser.add_argument("--fm", type=float, help="tone frequency in Hz (default: from $SIGNOFF_RANGE, "
+                        "else the wide tone for the transmitter and the narrow one for the baseband)")
+    parser.add_argument("--ripple", type=float, help="transmitter: supply ripple of the run in V "
+                        "(default: $SIGNOFF_RIPPLE, else the deck's 0)")
     return parser.parse_args(argv)
+
+
+def environment_number(name, given, default=None):
+    if given is not None:
+        return given
+    if name in os.environ:
+        return float(os.environ[name])
+    if default is None:
+        raise MeasurementError(f"no value given and no {name}")
+    return default
 
 
 def main(argv=None):
@@ -30,19 +44,19 @@ def main(argv=None):
             if "SIGNOFF_DIR" not in os.environ:
                 raise MeasurementError("no --raw and no SIGNOFF_DIR")
             raw = Path(os.environ["SIGNOFF_DIR"], RAW_NAMES[arguments.kind])
-        data = arguments.data
-        if data is None:
-            if "SIGNOFF_DATA" not in os.environ:
-                raise MeasurementError("no --data and no SIGNOFF_DATA")
-            data = int(float(os.environ["SIGNOFF_DATA"]))
-        fm = arguments.fm or TONES[arguments.kind]
+        wide = environment_number("SIGNOFF_RANGE", None, float(arguments.kind == "transmitter")) > 0.5
+        fm = arguments.fm or (WIDE_TONE if wide else NARROW_TONE)
         record = read_record(raw)
-        measure = transmitter_figures if arguments.kind == "transmitter" else baseband_figures
-        figures = measure(record, data, fm)
+        if arguments.kind == "transmitter":
+            ripple = environment_number("SIGNOFF_RIPPLE", arguments.ripple, 0.0)
+            lines = two_symbol_figures(record, fm).lines(floor=ripple == 0)
+        else:
+            data = int(environment_number("SIGNOFF_DATA", arguments.data))
+            lines = baseband_figures(record, data, fm).lines()
     except (MeasurementError, ValueError) as error:
         print(f"mudtone_meas: {error}", file=sys.stderr)
         return 1
-    print("\n".join(figures.lines()))
+    print("\n".join(lines))
     return 0
 
 

@@ -14,6 +14,7 @@ POINTS_PER_PERIOD = 1024
 @dataclass
 class BasebandFigures:
     gain_error_db: float
+    gain_error_pct: float
     phase_error_deg: float
     irr_db: float
     spur3_dbc: float
@@ -22,6 +23,7 @@ class BasebandFigures:
     def lines(self):
         return [
             f"gain_error_db = {self.gain_error_db:.5f}",
+            f"gain_error_pct = {self.gain_error_pct:.4f}",
             f"phase_error_deg = {self.phase_error_deg:.5f}",
             f"irr_db = {self.irr_db:.4f}",
             f"spur3_dbc = {self.spur3_dbc:.4f}",
@@ -60,6 +62,7 @@ def baseband_figures(record, data, fm, periods=2, start=None,
     spur3 = abs(i_tones[3] - sign * 1j * q_tones[3])
     return BasebandFigures(
         gain_error_db=db(gain),
+        gain_error_pct=(gain - 1) * 100,
         phase_error_deg=phase_error,
         irr_db=image_rejection_db(gain, phase_error),
         spur3_dbc=db(max(spur3, 1e-30) / wanted),

@@ -1,4 +1,4 @@
-"""Figures of the whole modulator from its differential output, READY and analog supply."""
+"""Figures of the whole modulator from its differential output, READY, the data pin and the Q sign."""
 
 from dataclasses import dataclass
 
@@ -11,6 +11,13 @@ CARRIER_RATIO = 256
 POINTS_PER_CARRIER = 16
 SPAN = 4
 
+# The first record ends this many tone periods before the sel swap and must start within
+# START_TOLERANCE of READY. The second starts SETTLE periods after the swap.
+GUARD = 0.01
+SETTLE = 0.05
+START_TOLERANCE = 0.05
+SYNCHRONISER = 3
+
 
 @dataclass
 class TransmitterFigures:
@@ -18,18 +25,36 @@ class TransmitterFigures:
     sideband_dbc: float
     spur3_dbc: float
     ripple_spur_dbc: float
+    carrier_dbc: float
     amplitude_mv: float
     power_mw: float
 
-    def lines(self):
-        return [
-            f"tone_ok = {self.tone_ok}",
-            f"sideband_dbc = {self.sideband_dbc:.4f}",
-            f"spur3_dbc = {self.spur3_dbc:.4f}",
-            f"ripple_spur_dbc = {self.ripple_spur_dbc:.4f}",
-            f"amplitude_mv = {self.amplitude_mv:.4f}",
-            f"power_mw = {self.power_mw:.5f}",
+    def lines(self, suffix="", floor=False):
+        lines = [
+            f"tone_ok{suffix} = {self.tone_ok}",
+            f"sideband_dbc{suffix} = {self.sideband_dbc:.4f}",
+            f"spur3_dbc{suffix} = {self.spur3_dbc:.4f}",
+            f"ripple_spur_dbc{suffix} = {self.ripple_spur_dbc:.4f}",
+            f"carrier_dbc{suffix} = {self.carrier_dbc:.4f}",
+            f"amplitude_mv{suffix} = {self.amplitude_mv:.4f}",
+            f"power_mw{suffix} = {self.power_mw:.5f}",
         ]
+        if floor:
+            # without ripple the half-integer bins hold only numerical error
+            lines.append(f"floor_dbc{suffix} = {self.ripple_spur_dbc:.4f}")
+        return lines
+
+
+@dataclass
+class TwoSymbolFigures:
+    worst: TransmitterFigures
+    symbols: dict
+
+    def lines(self, floor=False):
+        lines = self.worst.lines(floor=floor)
+        for data in sorted(self.symbols):
+            lines += self.symbols[data].lines(f"_{data}", floor)
+        return lines
 
 
 def db(ratio):
@@ -38,10 +63,14 @@ def db(ratio):
 
 def record_start(record, ready="v(ready)", margin=0.1, fm=1.625e6):
     """READY's rising edge at half its high level, plus a margin in tone periods."""
+    return ready_time(record, ready) + margin / fm
+
+
+def ready_time(record, ready="v(ready)"):
     high = float(np.max(record.trace(ready)))
     if high < 0.5:
         raise MeasurementError(f"{ready} never rises (highest {high:.3g} V)")
-    return record.crossing(ready, high / 2) + margin / fm
+    return record.crossing(ready, high / 2)
 
 
 def output_bins(record, fm, periods=2, start=None, outputs=("v(outp)", "v(outn)"), extra=()):
@@ -80,6 +109,62 @@ def transmitter_figures(record, data, fm, periods=2, start=None, outputs=("v(out
         sideband_dbc=db(wanted / max(image, 1e-30)),
         spur3_dbc=db(max(spur3, 1e-30) / wanted),
         ripple_spur_dbc=db(max(ripple, 1e-30) / wanted),
+        carrier_dbc=db(max(bins[carrier], 1e-30) / wanted),
         amplitude_mv=float(wanted * 1e3),
         power_mw=power * 1e3,
     )
+
+
+def symbol_records(record, fm, periods=2, ready="v(ready)", swap="v(xdut.xbaseband.sel)", data="v(data)"):
+    """Start time and data bit of each record: the first ends at the one swap of sel after READY,
+    the second follows the swap."""
+    ready_at = ready_time(record, ready)
+    sel = record.trace(swap)
+    level = (float(np.min(sel)) + float(np.max(sel))) / 2
+    after = record.time >= ready_at - 0.5 / fm
+    side = sel[after] > level
+    flips = np.flatnonzero(side[1:] != side[:-1])
+    if float(np.max(sel)) - float(np.min(sel)) < 0.5 or not flips.size:
+        raise MeasurementError(f"{swap} never swaps after READY")
+    if flips.size > 1:
+        raise MeasurementError(f"{swap} swaps {flips.size} times after READY, not once")
+    index = np.flatnonzero(after)[flips[0]]
+    share = (level - sel[index]) / (sel[index + 1] - sel[index])
+    swapped_at = float(record.time[index] + share * (record.time[index + 1] - record.time[index]))
+
+    first = swapped_at - (GUARD + periods) / fm
+    if abs(first - ready_at) > START_TOLERANCE / fm:
+        raise MeasurementError(
+            f"{swap} swaps {(swapped_at - ready_at) * fm:.3f} tone periods after READY, "
+            f"not at the end of a {periods}-period record from READY"
+        )
+    starts = (first, swapped_at + SETTLE / fm)
+
+    pin = record.trace(data)
+    threshold = float(np.max(record.trace(ready))) / 2
+    bits = []
+    for start in starts:
+        # sel follows the pin through the synchroniser, up to three tone periods later
+        sampled = start + (periods - SYNCHRONISER) / fm
+        bits.append(int(np.interp(sampled, record.time, pin) > threshold))
+    if bits[0] == bits[1]:
+        raise MeasurementError(f"both records carry data {bits[0]}")
+    return list(zip(starts, bits))
+
+
+def two_symbol_figures(record, fm, periods=2, **names):
+    """Figures of both records, each locked figure being the worse of the two symbols."""
+    symbols = {}
+    for start, data in symbol_records(record, fm, periods, **names):
+        symbols[data] = transmitter_figures(record, data, fm, periods, start)
+    zero, one = symbols[0], symbols[1]
+    worst = TransmitterFigures(
+        tone_ok=min(zero.tone_ok, one.tone_ok),
+        sideband_dbc=min(zero.sideband_dbc, one.sideband_dbc),
+        spur3_dbc=max(zero.spur3_dbc, one.spur3_dbc),
+        ripple_spur_dbc=max(zero.ripple_spur_dbc, one.ripple_spur_dbc),
+        carrier_dbc=max(zero.carrier_dbc, one.carrier_dbc),
+        amplitude_mv=min(zero.amplitude_mv, one.amplitude_mv),
+        power_mw=(zero.power_mw + one.power_mw) / 2,
+    )
+    return TwoSymbolFigures(worst, symbols)

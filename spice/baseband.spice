@@ -8,9 +8,6 @@ xctrl clk_bb en_d data_d range_d sel_l clamp_l run_l rng_l ready_l ctrl_logic vd
 * bias
 xbias VDDA VSS IBIAS en enb rng rngb VCM VBGM ish_i ish_q isq_i isq_q igm_i igm_q bias
 
-* sine shapers
-xshaper VDDA VSS bb_i bb_ib bb_q bb_qb run runb rng VCM ish_i ish_q isq_i isq_q vi2p vi2n vq2p vq2n shaper
-
 * sign swap, coupling and gm stages
 xmux_i VCM vi2p vi2n VSS VDDD mip min mux
 xmux_q VCM vq2p vq2n sel selb mqp mqn mux
@@ -18,6 +15,9 @@ xcoupler_i VDDA VSS VBGM mip min clamp clampb gip gin coupler
 xcoupler_q VDDA VSS VBGM mqp mqn clamp clampb gqp gqn coupler
 xgm_i VDDA VSS gip gin igm_i dip din gm
 xgm_q VDDA VSS gqp gqn igm_q dqp dqn gm
+
+* sine shapers, last
+xshaper VDDA VSS bb_i bb_ib bb_q bb_qb run runb rng VCM ish_i ish_q isq_i isq_q vi2p vi2n vq2p vq2n shaper
 
 * estimated wire loads
 cw_vi2p vi2p VSS 15f

@@ -1,8 +1,11 @@
 .subckt mudtone_tx VDDA VDDD VSS LO0 LO90 LO180 LO270 BBI BBQ DATA RANGE ENABLE IBIAS OUTP OUTN READY
 
-xbaseband VDDA VDDD VSS BBI BBQ DATA RANGE ENABLE IBIAS READY dip din dqp dqn en mudtone_baseband
 xmixer LO0 LO90 LO180 LO270 dip din dqp dqn OUTP OUTN dump mixer
 xsummer VDDA OUTP OUTN dump en summer
+
+* The baseband expands last, with the shaper last inside it, so that an extracted shaper leaves
+* every other block's mismatch draw as it was.
+xbaseband VDDA VDDD VSS BBI BBQ DATA RANGE ENABLE IBIAS READY dip din dqp dqn en mudtone_baseband
 
 * estimated wire loads
 cw_dip dip VSS 20f

@@ -46,6 +46,7 @@ def test_swapped_edge_is_an_image(tmp_path):
 def test_factor_of_two_in_one_path(tmp_path):
     figures = baseband_figures(chain(tmp_path / "a.raw", gain=2.0), 0, FM)
     assert figures.gain_error_db == pytest.approx(6.02, abs=0.01)
+    assert figures.gain_error_pct == pytest.approx(100.0, abs=0.01)
     assert figures.irr_db == pytest.approx(9.54, abs=0.01)
 
 
@@ -58,3 +59,25 @@ def test_third_harmonic_image(tmp_path):
 def test_short_record_fails(tmp_path):
     with pytest.raises(MeasurementError, match="not the window"):
         baseband_figures(chain(tmp_path / "a.raw", stop=READY + 1.5 / FM), 0, FM)
+
+
+@pytest.mark.parametrize("range_pin, fm", [("1", 1.625e6), ("0", FM)])
+def test_tone_follows_the_range(tmp_path, capsys, monkeypatch, range_pin, fm):
+    from mudtone_meas.__main__ import main
+
+    time = np.arange(0, 9.5 / fm, 1 / (fm * 2048))
+    angle = 2 * np.pi * fm * time
+    traces = {
+        "i(vsip)": 80e-6 + 10e-6 * np.cos(angle),
+        "i(vsin)": 80e-6 - 10e-6 * np.cos(angle),
+        "i(vsqp)": 80e-6 + 10.1e-6 * np.cos(angle - np.pi / 2),
+        "i(vsqn)": 80e-6 - 10.1e-6 * np.cos(angle - np.pi / 2),
+        "v(ready)": np.where(time > 6 / fm, 1.8, 0.0),
+    }
+    write_raw(tmp_path / "shaper_narrow.raw", time, traces)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_RANGE", range_pin)
+    assert main(["baseband", "--data", "0"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain_error_pct"]) == pytest.approx(1.0, abs=0.01)
+    assert float(printed["phase_error_deg"]) == pytest.approx(0.0, abs=0.01)
