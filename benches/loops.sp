@@ -10,16 +10,10 @@ mudtone shaper loop stability and natural frequency
 .param vddd=1.8
 .csparam rangesel={range}
 
-* supplies and the bias block, with a diode standing for each gm reference input
+* supplies and controls, shaper held
 vdda vdda 0 {vdd}
-bibias 0 ibias i={10u*(temper + 273.15)/300.15}
 ven en 0 {vddd}
 venb enb 0 0
-xbias vdda 0 ibias en enb rng rngb vcm vbgm ish_i ish_q isq_i isq_q igm_i igm_q bias
-xgmref_i igm_i igm_i 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgmref_q igm_q igm_q 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* controls, shaper held
 vrun run 0 0
 vrunb runb 0 {vddd}
 vrng rng 0 {vddd*range}
@@ -29,6 +23,14 @@ vbbib bbib 0 {vddd}
 vbbq bbq 0 0
 vbbqb bbqb 0 {vddd}
 
+* bias block with a diode standing for each gm reference input
+.subckt biasset vdda en enb rng rngb vcm ish_i ish_q isq_i isq_q
+bibias 0 ibias i={10u*(temper + 273.15)/300.15}
+xbias vdda 0 ibias en enb rng rngb vcm vbgm ish_i ish_q isq_i isq_q igm_i igm_q bias
+xgmref_i igm_i igm_i 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgmref_q igm_q igm_q 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+
 * next-stage estimate (wire, coupling cap into the gm gate)
 .subckt nextstage in
 cwire in 0 0.3p
@@ -37,7 +39,8 @@ cgate gate 0 0.15p
 rgate gate 0 1g
 .ends
 
-* closed loops, driven by a differential current into v1
+* closed shaper, driven by a differential current into v1
+xbias vdda en enb rng rngb vcm ish_i ish_q isq_i isq_q biasset
 xdut vdda 0 bbi bbib bbq bbqb run runb rng vcm ish_i ish_q isq_i isq_q vi2p vi2n vq2p vq2n shaper
 xlip vi2p nextstage
 xlin vi2n nextstage
@@ -46,34 +49,45 @@ xlqn vq2n nextstage
 iinj_i xdut.vi1n xdut.vi1p dc 0 ac 0
 iinj_q xdut.vq1n xdut.vq1p dc 0 ac 0
 
-* One path rebuilt from the shaper's own cells and bias nets, with the biquad feedback (fb) and
-* both sense inputs (s1, s2) brought out so that one loop at a time can be opened below.
-.subckt openpath VDDA VCM rng nbias pbias pcas ncas fbp fbn v1p v1n s1p s1n v2p v2n s2p s2n
-xota1 VDDA 0 fbn fbp v1n v1p v1p v1n s1p s1n VCM nbias pbias pcas ncas ota_fc
-xcap1 v1p v1n rng VDDA capbank
-xldap v1p v1n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xldan v1n v1p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xota2 VDDA 0 v1p v1n v1p v1n v2p v2n s2p s2n VCM nbias pbias pcas ncas ota_fc
-xcap2 v2p v2n rng VDDA capbank
-xlp v2p nextstage
-xln v2n nextstage
-.ends
+* Every copy of the path holds diodes on ish and isq, so each I and Q pair of copies takes its own
+* bias block to keep the currents of the real shaper.
+xbias_bq vdda en enb rng rngb vcm_bq ish_i_bq ish_q_bq isq_i_bq isq_q_bq biasset
+xbias_c1 vdda en enb rng rngb vcm_c1 ish_i_c1 ish_q_c1 isq_i_c1 isq_q_c1 biasset
+xbias_c2 vdda en enb rng rngb vcm_c2 ish_i_c2 ish_q_c2 isq_i_c2 isq_q_c2 biasset
+
+* biquad loop opened at the feedback pair of the first ota
+xbqi vdda 0 bbi bbib run runb rng vcm_bq ish_i_bq isq_i_bq bqi_v1p bqi_v1n bqi_rp bqi_rn
++ bqi_ip bqi_in bqi_v1p bqi_v1n bqi_rp bqi_rn shaper_path
+xbqq vdda 0 bbq bbqb run runb rng vcm_bq ish_q_bq isq_q_bq bqq_v1p bqq_v1n bqq_rp bqq_rn
++ bqq_ip bqq_in bqq_v1p bqq_v1n bqq_rp bqq_rn shaper_path
+
+* common-mode loop of the first ota opened at its sense inputs
+xc1i vdda 0 bbi bbib run runb rng vcm_c1 ish_i_c1 isq_i_c1 c1i_rp c1i_rn c1i_v2p c1i_v2n
++ c1i_v2p c1i_v2n c1i_ip c1i_in c1i_v2p c1i_v2n shaper_path
+xc1q vdda 0 bbq bbqb run runb rng vcm_c1 ish_q_c1 isq_q_c1 c1q_rp c1q_rn c1q_v2p c1q_v2n
++ c1q_v2p c1q_v2n c1q_ip c1q_in c1q_v2p c1q_v2n shaper_path
+
+* common-mode loop of the second ota opened at its sense inputs
+xc2i vdda 0 bbi bbib run runb rng vcm_c2 ish_i_c2 isq_i_c2 c2i_v1p c2i_v1n c2i_rp c2i_rn
++ c2i_rp c2i_rn c2i_v1p c2i_v1n c2i_ip c2i_in shaper_path
+xc2q vdda 0 bbq bbqb run runb rng vcm_c2 ish_q_c2 isq_q_c2 c2q_v1p c2q_v1n c2q_rp c2q_rn
++ c2q_rp c2q_rn c2q_v1p c2q_v1n c2q_ip c2q_in shaper_path
+
+* v2 loads of the copies
+xlbqip bqi_rp nextstage
+xlbqin bqi_rn nextstage
+xlbqqp bqq_rp nextstage
+xlbqqn bqq_rn nextstage
+xlc1ip c1i_v2p nextstage
+xlc1in c1i_v2n nextstage
+xlc1qp c1q_v2p nextstage
+xlc1qn c1q_v2n nextstage
+xlc2ip c2i_rp nextstage
+xlc2in c2i_rn nextstage
+xlc2qp c2q_rp nextstage
+xlc2qn c2q_rn nextstage
 
 * Every loop is opened with a 1 TH inductor and driven through 1 F, so the DC point stays closed.
-xbqi vdda vcm rng ish_i xdut.ipbias xdut.ipcas xdut.incas bqi_ip bqi_in bqi_v1p bqi_v1n bqi_v1p bqi_v1n
-+ bqi_rp bqi_rn bqi_rp bqi_rn openpath
-xbqq vdda vcm rng ish_q xdut.qpbias xdut.qpcas xdut.qncas bqq_ip bqq_in bqq_v1p bqq_v1n bqq_v1p bqq_v1n
-+ bqq_rp bqq_rn bqq_rp bqq_rn openpath
-xc1i vdda vcm rng ish_i xdut.ipbias xdut.ipcas xdut.incas c1i_v2p c1i_v2n c1i_rp c1i_rn c1i_ip c1i_in
-+ c1i_v2p c1i_v2n c1i_v2p c1i_v2n openpath
-xc1q vdda vcm rng ish_q xdut.qpbias xdut.qpcas xdut.qncas c1q_v2p c1q_v2n c1q_rp c1q_rn c1q_ip c1q_in
-+ c1q_v2p c1q_v2n c1q_v2p c1q_v2n openpath
-xc2i vdda vcm rng ish_i xdut.ipbias xdut.ipcas xdut.incas c2i_rp c2i_rn c2i_v1p c2i_v1n c2i_v1p c2i_v1n
-+ c2i_rp c2i_rn c2i_ip c2i_in openpath
-xc2q vdda vcm rng ish_q xdut.qpbias xdut.qpcas xdut.qncas c2q_rp c2q_rn c2q_v1p c2q_v1n c2q_v1p c2q_v1n
-+ c2q_rp c2q_rn c2q_ip c2q_in openpath
-
-* loop breaks
 .subckt loopbreak rp rn ip in tp tn
 lbp rp ip 1t
 lbn rn in 1t
@@ -102,6 +116,7 @@ vt_c2q_p c2q_tp 0 dc 0 ac 0
 vt_c2q_n c2q_tn 0 dc 0 ac 0
 
 .control
+set num_threads=1
 save vi2p vi2n vq2p vq2n
 + bqi_rp bqi_rn bqi_ip bqi_in bqq_rp bqq_rn bqq_ip bqq_in c1i_rp c1i_rn c1i_ip c1i_in
 + c1q_rp c1q_rn c1q_ip c1q_in c2i_rp c2i_rn c2i_ip c2i_in c2q_rp c2q_rn c2q_ip c2q_in
@@ -115,7 +130,7 @@ foreach path i q
   let hph = 180/pi*cph(h)
   let f0 = -1
   meas ac f0 when hph=-90
-  if f0 > 0
+  if f0 gt 0
     let ratio = f0/fm
   else
     let ratio = -1
@@ -138,15 +153,15 @@ foreach loop bqi bqq
   let fc = -1
   meas ac fc when gain_db=0 fall=last
   let pm = -999
-  if fc > 0
+  if fc gt 0
     let phc = -1000
     meas ac phc find gain_ph at=fc
-    if phc > -1000
+    if phc gt -1000
       let pm = 180 + phc
     end
   end
-  echo "biquad_pm_deg = $&pm"
-  echo "$loop crossover_hz = $&fc"
+  echo "$loop crossover $&fc Hz, margin $&pm deg"
+  set pm_{$loop} = "$&pm"
   destroy
   alter @vt_{$loop}_p[acmag] = 0
   alter @vt_{$loop}_n[acmag] = 0
@@ -165,18 +180,36 @@ foreach loop c1i c1q c2i c2q
   let fc = -1
   meas ac fc when gain_db=0 fall=last
   let pm = -999
-  if fc > 0
+  if fc gt 0
     let phc = -1000
     meas ac phc find gain_ph at=fc
-    if phc > -1000
+    if phc gt -1000
       let pm = 180 + phc
     end
   end
-  echo "cmfb_pm_deg = $&pm"
-  echo "$loop crossover_hz = $&fc"
+  echo "$loop crossover $&fc Hz, margin $&pm deg"
+  set pm_{$loop} = "$&pm"
   destroy
   alter @vt_{$loop}_p[acmag] = 0
   alter @vt_{$loop}_n[acmag] = 0
 end
+
+* worst of each kind
+let worst_bq = $pm_bqi
+if $pm_bqq lt worst_bq
+  let worst_bq = $pm_bqq
+end
+let worst_cm = $pm_c1i
+if $pm_c1q lt worst_cm
+  let worst_cm = $pm_c1q
+end
+if $pm_c2i lt worst_cm
+  let worst_cm = $pm_c2i
+end
+if $pm_c2q lt worst_cm
+  let worst_cm = $pm_c2q
+end
+echo "biquad_pm_deg = $&worst_bq"
+echo "cmfb_pm_deg = $&worst_cm"
 .endc
 .end

@@ -29,10 +29,10 @@ cload_p OUTP 0 0.5p
 cload_n OUTN 0 0.5p
 
 .save v(OUTP) v(OUTN) v(READY) v(VDDA) i(vsense) v(DATA) v(xdut.xbaseband.sel)
-.csparam tstop={tfirst + 11.15*tbb}
+.csparam tstop={tfirst + 12.1*tbb}
 
 .control
-* two records of two tone periods, one before the swap and one after it
+* two records of two tone periods, one before the swap and one a period after it
 tran 100p $&tstop
 write tx_wide.raw v(OUTP) v(OUTN) v(READY) v(VDDA) i(vsense) v(DATA) v(xdut.xbaseband.sel)
 rusage totcputime

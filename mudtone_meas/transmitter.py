@@ -11,10 +11,11 @@ CARRIER_RATIO = 256
 POINTS_PER_CARRIER = 16
 SPAN = 4
 
-# The first record ends this many tone periods before the sel swap and must start within
-# START_TOLERANCE of READY. The second starts SETTLE periods after the swap.
+# The first record ends GUARD tone periods before the sel swap and must start within
+# START_TOLERANCE of READY. The second starts SETTLE periods after the swap, because the swap
+# charges the Gm coupling capacitors from V2 and the biquad rings down for about a period.
 GUARD = 0.01
-SETTLE = 0.05
+SETTLE = 1.0
 START_TOLERANCE = 0.05
 SYNCHRONISER = 3
 

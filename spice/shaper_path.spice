@@ -5,10 +5,10 @@
 * bias
 * The pbias diode runs 8 units, because from power-down it must slew the PMOS gate line of both
 * OTAs within a fraction of a tone period, ahead of the cascode biases.
-xdsh ish ish VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnpb pbias ish VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdsh ish ish VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnpb pbias ish VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xppb pbias pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnpc pcas ish VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnpc pcas ish VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * weak diode, 0.3 V across the sources
 xppc pcas pcas VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpnc ncas pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -16,9 +16,9 @@ xpnc ncas pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=
 xnnc ncas ncas VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 m=4 mult=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * square-wave steer
-xdsq isq isq VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 3/12 of isq sets 50 mV at V2
-xtsq steer isq VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdsq isq isq VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* a quarter of isq sets 50 mV at V2, in strong inversion so that I and Q match
+xtsq steer isq VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrsq switch run steer VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhsq VDDA runb steer VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xssn v1n bb switch VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -9,7 +9,7 @@ FM = 1.625e6
 FC = 256 * FM
 READY = 4.0e-6
 SWAP = READY + 2.01 / FM
-STOP = SWAP + 2.2 / FM
+STOP = SWAP + 3.2 / FM
 SEL = "v(xdut.xbaseband.sel)"
 
 
@@ -123,7 +123,7 @@ def test_no_swap_fails(tmp_path):
 
 
 def test_second_record_cut_short_fails(tmp_path):
-    record = tones(tmp_path / "a.raw", {-2: 20.0}, second_mv={2: 20.0}, stop=SWAP + 1.9 / FM)
+    record = tones(tmp_path / "a.raw", {-2: 20.0}, second_mv={2: 20.0}, stop=SWAP + 2.9 / FM)
     with pytest.raises(MeasurementError, match="not the window"):
         two_symbol_figures(record, FM)
 

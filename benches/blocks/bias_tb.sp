@@ -1,5 +1,5 @@
 mudtone bias bench: reference currents, VCM and VBGM from en rising
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../build/kit.spice
 .temp 27
 .param vsup=1.8 tempc=27
 .param ibias={10u*(tempc+273.15)/300.15}

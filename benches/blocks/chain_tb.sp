@@ -1,5 +1,5 @@
 mudtone baseband chain bench: bias, mux, coupler and gm at one corner
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../build/kit.spice
 .temp 27
 .param vsup=1.8 tempc=27
 .param fm=1.625e6 tper={1/fm}

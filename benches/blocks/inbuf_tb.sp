@@ -1,6 +1,6 @@
 input buffers and gate drivers, tt
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../build/kit.spice
 .include ../../spice/inbuf.spice
 .temp 27
 

@@ -1,6 +1,6 @@
 mixer and summer, ideal Gm drains, tt
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../build/kit.spice
 .include ../../spice/mixer.spice
 .include ../../spice/summer.spice
 .temp 27

@@ -1,5 +1,5 @@
 shaper block testbench, wide range, transient
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../build/kit.spice
 .include ../../spice/ota_fc.spice
 .include ../../spice/capbank.spice
 .include ../../spice/shaper_path.spice

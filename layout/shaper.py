@@ -1,0 +1,720 @@
+import pathlib
+
+import klayout.db as db
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SCHEMATICS = ["spice/shaper.spice", "spice/shaper_path.spice", "spice/ota_fc.spice", "spice/capbank.spice"]
+OUTPUT = ROOT / "build/gds/shaper.gds"
+TOP = "shaper"
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "met2_label": (69, 5), "met2_pin": (69, 16),
+}
+
+# device geometry (um)
+SD = 0.55
+ISLAND_GAP = 0.6
+LVT_GAP = 1.0
+TRACK_W = 0.34
+TRACK_PITCH = 0.64
+M1_W = 0.26
+M1_PITCH = 0.42
+OFFSET = {"met1": 0.4, "met3": 0.5}
+PITCH = {"met1": M1_PITCH, "met3": TRACK_PITCH}
+WIDTH = {"met1": M1_W, "met3": TRACK_W}
+SPINE_W = 0.26
+SPINE_PITCH = 0.45
+ROW_WIDTH = 300.0
+
+# capacitor array geometry (um)
+UNIT = 15.6
+COLUMN_GAP = 1.8
+ROW_GAP = 1.5
+SMALL = 5.0
+PAD_INSET = 0.3
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+class Canvas:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(TOP)
+        self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
+
+    def rect(self, layer, x1, y1, x2, y2):
+        box = db.Box(round(snap(min(x1, x2)) * 1000), round(snap(min(y1, y2)) * 1000),
+                     round(snap(max(x1, x2)) * 1000), round(snap(max(y1, y2)) * 1000))
+        self.cell.shapes(self.index[layer]).insert(box)
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def text(self, layer, x, y, string):
+        trans = db.Trans(round(snap(x) * 1000), round(snap(y) * 1000))
+        self.cell.shapes(self.index[layer]).insert(db.Text(string, trans))
+
+
+# schematic
+
+def read_subckts(paths):
+    subckts = {}
+    lines = []
+    for path in paths:
+        for raw in (ROOT / path).read_text().splitlines():
+            text = raw.split("$")[0].rstrip()
+            if not text.strip() or text.lstrip().startswith("*"):
+                continue
+            if text.startswith("+") and lines:
+                lines[-1] += " " + text[1:]
+            else:
+                lines.append(text)
+    current = None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = {"ports": words[2:], "elements": []}
+            subckts[words[1]] = current
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            current["elements"].append((words[0], nodes[:-1], nodes[-1], params))
+    return subckts
+
+
+def flatten(subckts, name, nets, prefix, devices):
+    body = subckts[name]
+    mapping = dict(zip(body["ports"], nets))
+    for instance, nodes, master, params in body["elements"]:
+        local = [mapping.get(node, prefix + node) for node in nodes]
+        path = prefix + instance
+        if master in subckts:
+            flatten(subckts, master, local, path + ".", devices)
+        else:
+            devices[path] = {
+                "name": path, "model": master, "nets": local,
+                "w": float(params.get("w", 0)), "l": float(params.get("l", 0)),
+                "m": int(float(params.get("m", 1))),
+            }
+    return devices
+
+
+# transistor rows
+
+class Row:
+    def __init__(self, kind, groups):
+        self.kind = kind
+        self.groups = groups
+
+
+def finger_list(devices, names):
+    fingers = []
+    for name in names:
+        device = devices[name]
+        drain, gate, source, body = device["nets"]
+        # the row's tap is the only body contact
+        if body != ("VSS" if "nfet" in device["model"] else "VDDA"):
+            raise ValueError(f"{name}: body on {body}, which no row tap provides")
+        for _ in range(device["m"]):
+            fingers.append({"device": device, "gate": gate, "ends": (source, drain)})
+    return fingers
+
+
+def interleave(*sequences):
+    order = []
+    longest = max(len(sequence) for sequence in sequences)
+    for index in range(longest):
+        for sequence in sequences:
+            if index < len(sequence):
+                order.append(sequence[index])
+    return order
+
+
+def islands(fingers):
+    result = []
+    for finger in fingers:
+        device = finger["device"]
+        lvt = device["model"].endswith("_lvt")
+        left, right = finger["ends"]
+        entry = {"gate": finger["gate"], "l": device["l"]}
+        island = result[-1] if result else None
+        if island and island["w"] == device["w"] and island["lvt"] == lvt:
+            chain = island["fingers"]
+            if len(chain) == 1 and chain[0]["left"] in (left, right) and chain[0]["right"] not in (left, right):
+                chain[0]["left"], chain[0]["right"] = chain[0]["right"], chain[0]["left"]
+            if chain[-1]["right"] in (left, right):
+                if chain[-1]["right"] != left:
+                    left, right = right, left
+                chain.append(dict(entry, left=left, right=right))
+                continue
+        result.append({"w": device["w"], "lvt": lvt, "fingers": [dict(entry, left=left, right=right)]})
+    return result
+
+
+def draw_row(canvas, row, x0, yd, bulk_net):
+    """Draw one device row with diffusion bottoms at yd; return (pins, right edge, top edge)."""
+    pins = []
+    diff_type, tap_type = ("nsdm", "psdm") if row.kind == "n" else ("psdm", "nsdm")
+    parts = islands(row.groups)
+    wmax = max(part["w"] for part in parts)
+    x = x0 + 1.2
+    previous_lvt = None
+    spans = []
+    lvt_runs = []
+    for part in parts:
+        if previous_lvt is not None:
+            x += LVT_GAP if part["lvt"] != previous_lvt else ISLAND_GAP
+        previous_lvt = part["lvt"]
+        w = part["w"]
+        start = x
+        contacts = [(x + SD / 2, part["fingers"][0]["left"])]
+        x += SD
+        for finger in part["fingers"]:
+            length = finger["l"]
+            gate_x = x + length / 2
+            canvas.rect("poly", x, yd - 0.5, x + length, yd + w + 0.13)
+            canvas.square("licon", gate_x, yd - 0.35, 0.17)
+            canvas.rect("li", gate_x - 0.165, yd - 0.535, gate_x + 0.165, yd - 0.165)
+            canvas.square("mcon", gate_x, yd - 0.35, 0.17)
+            canvas.rect("met1", gate_x - 0.13, yd - 0.51, gate_x + 0.13, yd - 0.19)
+            canvas.square("via1", gate_x, yd - 0.35, 0.15)
+            canvas.rect("met2", gate_x - 0.13, yd - 0.51, gate_x + 0.13, yd - 0.19)
+            pins.append((gate_x, finger["gate"], yd - 0.19))
+            x += length
+            contacts.append((x + SD / 2, finger["right"]))
+            x += SD
+        canvas.rect("diff", start, yd, x, yd + w)
+        spans.append((start, x))
+        if part["lvt"]:
+            if lvt_runs and abs(lvt_runs[-1][1] - (start - ISLAND_GAP)) < 1e-6:
+                lvt_runs[-1][1] = x
+                lvt_runs[-1][2] = max(lvt_runs[-1][2], w)
+            else:
+                lvt_runs.append([start, x, w])
+        count = max(1, int((w - 0.29) / 0.34 + 1e-6) + 1)
+        first = yd + (w - (0.17 + (count - 1) * 0.34)) / 2 + 0.085
+        centre = yd + w / 2
+        for contact_x, net in contacts:
+            for index in range(count):
+                canvas.square("licon", contact_x, first + index * 0.34, 0.17)
+            canvas.rect("li", contact_x - 0.165, min(first - 0.1, centre - 0.2),
+                        contact_x + 0.165, max(first + (count - 1) * 0.34 + 0.1, centre + 0.2))
+            canvas.square("mcon", contact_x, centre, 0.17)
+            canvas.rect("met1", contact_x - 0.13, centre - 0.16, contact_x + 0.13, centre + 0.16)
+            canvas.square("via1", contact_x, centre, 0.15)
+            canvas.rect("met2", contact_x - 0.13, centre - 0.16, contact_x + 0.13, centre + 0.16)
+            pins.append((contact_x, net, centre + 0.16))
+    right = x
+    for start, end, w in lvt_runs:
+        canvas.rect("lvtn", start - 0.2, yd - 0.2, end + 0.2, yd + w + 0.2)
+    canvas.rect(diff_type, spans[0][0] - 0.125, yd - 0.125, right + 0.125, yd + wmax + 0.125)
+    canvas.rect("npc", spans[0][0], yd - 0.535, right, yd - 0.165)
+
+    # body tap rail
+    tap_y = yd + wmax + 0.5
+    canvas.rect("tap", x0 + 0.2, tap_y, right, tap_y + 0.5)
+    canvas.rect(tap_type, x0 + 0.075, tap_y - 0.125, right + 0.125, tap_y + 0.625)
+    count = int((right - x0 - 0.6) / 0.6)
+    for index in range(count + 1):
+        contact_x = x0 + 0.4 + index * 0.6
+        canvas.square("licon", contact_x, tap_y + 0.25, 0.17)
+        canvas.square("mcon", contact_x, tap_y + 0.25, 0.17)
+    canvas.rect("li", x0 + 0.235, tap_y + 0.08, x0 + 0.565 + count * 0.6, tap_y + 0.42)
+    canvas.rect("met1", x0 + 0.2, tap_y + 0.02, right, tap_y + 0.48)
+    canvas.square("via1", x0 + 0.4, tap_y + 0.25, 0.15)
+    canvas.rect("met2", x0 + 0.27, tap_y + 0.09, x0 + 0.53, tap_y + 0.41)
+    pins.append((x0 + 0.4, bulk_net, tap_y + 0.41))
+    top = tap_y + 0.5
+    if row.kind == "p":
+        canvas.rect("nwell", x0, yd - 0.6, right + 0.4, top + 0.3)
+        top += 0.3
+    return pins, right, top
+
+
+# channel routing
+
+PAIRS = {"bbi": "bbq", "bbib": "bbqb", "ish_i": "ish_q", "isq_i": "isq_q",
+         "vi1p": "vq1p", "vi1n": "vq1n", "vi2p": "vq2p", "vi2n": "vq2n"}
+
+
+def path_of(net):
+    if net.startswith("xpath_i.") or net in PAIRS:
+        return "i"
+    if net.startswith("xpath_q.") or net in PAIRS.values():
+        return "q"
+    return ""
+
+
+def twin(net):
+    if net.startswith("xpath_q."):
+        return "xpath_i." + net[8:]
+    if net.startswith("xpath_i."):
+        return "xpath_q." + net[8:]
+    return {**PAIRS, **{q: i for i, q in PAIRS.items()}}.get(net, net)
+
+
+class Channel:
+    """Horizontal tracks fed by vertical stubs from one side."""
+
+    def __init__(self, edge, direction, stub_layer):
+        self.edge = edge
+        self.direction = direction
+        self.stub_layer = stub_layer
+        self.layers = ("met1", "met3") if stub_layer == "met2" else ("met3",)
+        self.pins = []
+        self.tracks = {}
+        self.shield = "VSS"
+        self.shields = []
+
+    def span(self, spines):
+        nets = {}
+        for x, net, _ in self.pins:
+            low, high = nets.get(net, (x, x))
+            nets[net] = (min(low, x), max(high, x))
+        # A net's track runs on to its twin's spine, so that I and Q tracks are equally long.
+        for net in nets:
+            if net in spines:
+                low, high = nets[net]
+                ends = [spines[net], spines.get(twin(net), spines[net])]
+                nets[net] = (min(low, *ends), max(high, *ends))
+        if self.shield:
+            low = min(low for low, _ in nets.values())
+            high = max(high for _, high in nets.values())
+            nets[self.shield] = (low, max(high, spines.get(self.shield, high)))
+        return nets
+
+    def assign(self, spines):
+        """On each layer one path's nets take the first tracks, the shared nets and the shield
+        the next, and the other path's nets the last, in mirror order, so that every net and
+        its twin have the same neighbours."""
+        spans = self.span(spines)
+        tracks = {layer: [] for layer in self.layers}
+        blocks = {layer: {} for layer in self.layers}
+
+        def fits(layer, index, low, high):
+            return all(end + 1.4 < low or start > high + 1.4 for start, end in tracks[layer][index])
+
+        def place(net, layer, first, preferred=None):
+            low, high = spans[net]
+            rows = tracks[layer]
+            candidates = ([preferred] if preferred is not None else []) + list(range(first, len(rows)))
+            for index in candidates:
+                if first <= index < len(rows) and fits(layer, index, low, high):
+                    break
+            else:
+                index = len(rows)
+                rows.append([])
+            rows[index].append((low, high))
+            self.tracks[net] = (layer, index, low, high)
+
+        def lighter():
+            return min(self.layers, key=lambda layer: (len(tracks[layer]) + 1) * PITCH[layer])
+
+        by_path = {"i": [], "": [], "q": []}
+        for net in sorted(spans, key=lambda name: spans[name][0]):
+            by_path[path_of(net)].append(net)
+        for net in by_path["i"]:
+            place(net, lighter(), 0)
+        for layer in self.layers:
+            blocks[layer]["first"] = len(tracks[layer])
+        for net in by_path[""]:
+            if net != self.shield:
+                layer = lighter()
+                place(net, layer, blocks[layer]["first"])
+        for layer in self.layers:
+            tracks[layer].append([spans[self.shield]])
+            blocks[layer]["second"] = len(tracks[layer])
+            self.shields.append((layer, len(tracks[layer]) - 1) + spans[self.shield])
+        self.tracks[self.shield] = self.shields[-1]
+        for net in sorted(by_path["q"], key=lambda name: self.tracks.get(twin(name), (None, -1))[1], reverse=True):
+            mate = self.tracks.get(twin(net))
+            layer = mate[0] if mate else lighter()
+            second = blocks[layer]["second"]
+            place(net, layer, second, second + blocks[layer]["first"] - 1 - mate[1] if mate else None)
+
+    def track_y(self, net):
+        layer, index, _, _ = self.tracks[net]
+        return self.level(layer, index)
+
+    def level(self, layer, index):
+        return self.edge - self.direction * (OFFSET[layer] + index * PITCH[layer])
+
+    def depth(self):
+        reach = [OFFSET[layer] + index * PITCH[layer] + WIDTH[layer] / 2
+                 for layer, index, _, _ in list(self.tracks.values()) + self.shields]
+        return max(reach, default=0.0) + 0.3
+
+    def draw(self, canvas):
+        for layer, index, low, high in list(self.tracks.values()) + self.shields[:-1]:
+            y = self.level(layer, index)
+            middle = (low + high) / 2
+            half = WIDTH[layer] / 2
+            canvas.rect(layer, min(low - 0.3, middle - 0.5), y - half, max(high + 0.3, middle + 0.5), y + half)
+        for x, net, start in self.pins:
+            y = self.track_y(net)
+            if self.tracks[net][0] == "met1":
+                canvas.rect("met2", x - 0.13, y - 0.16, x + 0.13, start)
+                canvas.square("via1", x, y, 0.15)
+            elif self.stub_layer == "met2":
+                canvas.rect("met2", x - 0.13, y, x + 0.13, start)
+                canvas.rect("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+                canvas.square("via2", x, y, 0.2)
+            else:
+                canvas.rect("met4", x - 0.2, y, x + 0.2, start)
+                canvas.rect("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+                canvas.square("via3", x, y, 0.2)
+
+
+# capacitor array
+
+def cap_units(devices, path):
+    """Units of one path's capacitor banks, keyed by bank and side."""
+    groups = {}
+    for bank in ("xcap1", "xcap2"):
+        for side in ("a", "b"):
+            prefix = f"{path}.{bank}.xc{side}"
+            switched = [devices[f"{prefix}{index}"] for index in range(1, 10)]
+            fixed = devices[f"{prefix}0"]
+            groups[(bank, side)] = {"switched": switched, "fixed": fixed}
+    groups[("xcap1", "a")]["load"] = devices[f"{path}.xldap"]
+    groups[("xcap1", "b")]["load"] = devices[f"{path}.xldan"]
+    return groups
+
+
+def draw_segment(canvas, units, cl, rows, exit_up, channel):
+    """Draw a column segment; units run from the exit edge inwards, rows give (y, height) per unit."""
+    cr = cl + UNIT
+    top_net = units[0]["nets"][0]
+    plates = []
+    for unit, (y, height) in zip(units, rows):
+        size = unit["w"]
+        x2 = cr
+        x1 = cr - size
+        y1 = y + (height - unit["l"]) / 2
+        y2 = y1 + unit["l"]
+        canvas.rect("capm", x1, y1, x2, y2)
+        canvas.rect("met4", x1 + PAD_INSET, y1 + PAD_INSET, x2 - PAD_INSET, y2 - PAD_INSET)
+        steps = max(2, int(size / 3))
+        for i in range(steps):
+            for j in range(steps):
+                vx = x1 + 1.0 + i * (size - 2.0) / (steps - 1)
+                vy = y1 + 1.0 + j * (unit["l"] - 2.0) / (steps - 1)
+                canvas.square("via3", vx, vy, 0.2)
+        net = unit["nets"][1]
+        if plates and plates[-1]["net"] == net:
+            plates[-1]["boxes"].append((x1, y1, x2, y2))
+        else:
+            plates.append({"net": net, "boxes": [(x1, y1, x2, y2)]})
+        if unit["nets"][0] != top_net:
+            raise ValueError(f"{unit['name']} top plate differs from its column")
+
+    # top plate strip
+    pad_boxes = [(x1 + PAD_INSET, y1 + PAD_INSET, x2 - PAD_INSET, y2 - PAD_INSET)
+                 for plate in plates for x1, y1, x2, y2 in plate["boxes"]]
+    for (ax1, ay1, ax2, ay2), (bx1, by1, bx2, by2) in zip(pad_boxes, pad_boxes[1:]):
+        low, high = (ay2, by1) if by1 > ay2 else (by2, ay1)
+        canvas.rect("met4", max(ax1, bx1), low, min(ax2, bx2), high)
+    first = pad_boxes[0]
+    strip_x = first[0] + 1.5
+    if exit_up:
+        canvas.rect("met4", strip_x - 0.5, first[3] - 0.5, strip_x + 0.5, channel.edge)
+    else:
+        canvas.rect("met4", strip_x - 0.5, channel.edge, strip_x + 0.5, first[1] + 0.5)
+    channel.pins.append((strip_x, top_net, first[3] if exit_up else first[1]))
+
+    # bottom plates
+    lane = cr + 0.3
+    for number, plate in enumerate(plates):
+        boxes = plate["boxes"]
+        for x1, y1, x2, y2 in boxes:
+            canvas.rect("met3", x1 - 0.14, y1 - 0.14, x2 + 0.14, y2 + 0.14)
+        for (ax1, ay1, ax2, ay2), (bx1, by1, bx2, by2) in zip(boxes, boxes[1:]):
+            low, high = (ay2, by1) if by1 > ay2 else (by2, ay1)
+            canvas.rect("met3", max(ax1, bx1) - 0.14, low, min(ax2, bx2) + 0.14, high)
+        if number == 0:
+            x1, y1, x2, y2 = boxes[0]
+            plate_x = cr - 1.5
+            if exit_up:
+                canvas.rect("met3", plate_x - 0.5, y2, plate_x + 0.5, y2 + 0.9)
+                canvas.square("via3", plate_x, y2 + 0.6, 0.2)
+                canvas.rect("met4", plate_x - 0.2, y2 + 0.4, plate_x + 0.2, channel.edge)
+                channel.pins.append((plate_x, plate["net"], y2 + 0.4))
+            else:
+                canvas.rect("met3", plate_x - 0.5, y1 - 0.9, plate_x + 0.5, y1)
+                canvas.square("via3", plate_x, y1 - 0.6, 0.2)
+                canvas.rect("met4", plate_x - 0.2, channel.edge, plate_x + 0.2, y1 - 0.4)
+                channel.pins.append((plate_x, plate["net"], y1 - 0.4))
+            continue
+        # A plate on the column's own top net is a shorted unit (a dummy), strapped to the
+        # strip. Any other plate reaches the exit by a met4 wire in the gap beside the column.
+        x1, y1, x2, y2 = boxes[0]
+        tab_y = (y1 + y2) / 2
+        canvas.rect("met3", x2, tab_y - 0.35, lane + 0.16, tab_y + 0.35)
+        canvas.square("via3", lane, tab_y, 0.2)
+        if plate["net"] == top_net:
+            canvas.rect("met4", x2 - PAD_INSET - 0.5, tab_y - 0.3, lane + 0.2, tab_y + 0.3)
+            continue
+        if exit_up:
+            canvas.rect("met4", lane - 0.2, tab_y - 0.2, lane + 0.2, channel.edge)
+            channel.pins.append((lane, plate["net"], tab_y))
+        else:
+            canvas.rect("met4", lane - 0.2, channel.edge, lane + 0.2, tab_y + 0.2)
+            channel.pins.append((lane, plate["net"], tab_y))
+
+
+def plan_array(devices, top_channel, bottom_channel):
+    """Column segments of the capacitor array, with the cell rows they use."""
+    units = {key: cap_units(devices, f"xpath_{key}") for key in ("i", "q")}
+    big = UNIT + ROW_GAP
+    cells = {}
+    y = 1.6
+    for name in ("r4", "r3", "r2"):
+        cells[name] = (y, UNIT)
+        y += big
+    cells["short"] = (y, SMALL)
+    y += SMALL + ROW_GAP
+    for name in ("r1", "r0"):
+        cells[name] = (y, UNIT)
+        y += big
+    array_top = y - ROW_GAP
+    top_channel.edge = array_top + 1.6
+
+    columns = [None]
+    for bank in ("xcap1", "xcap2"):
+        for side in ("a", "b"):
+            for top_path, bottom_path in zip("iqqi", "qiiq"):
+                columns.append((bank, side, top_path, bottom_path))
+    columns.append(None)
+
+    segments = []
+    seen = {}
+    for number, column in enumerate(columns):
+        cl = number * (UNIT + COLUMN_GAP)
+        if column is None:
+            dummy = {"name": "dummy", "w": UNIT, "l": UNIT, "nets": ["VSS", "VSS"]}
+            small = dict(dummy, w=SMALL, l=SMALL)
+            stack = [dummy, dummy, dummy, small, dummy, dummy]
+            rows = [cells[name] for name in ("r4", "r3", "r2", "short", "r1", "r0")]
+            segments.append((stack, cl, rows, False, bottom_channel))
+            continue
+        bank, side, top_path, bottom_path = column
+
+        group = units[top_path][(bank, side)]
+        first = seen.setdefault((bank, side, top_path, "top"), number) == number
+        stack = group["switched"][0:2] if first else group["switched"][2:4]
+        segments.append((stack, cl, [cells["r0"], cells["r1"]], True, top_channel))
+
+        group = units[bottom_path][(bank, side)]
+        first = seen.setdefault((bank, side, bottom_path, "bottom"), number) == number
+        if first:
+            stack = group["switched"][4:6] + [group["fixed"]]
+            tail = group.get("load")
+        else:
+            stack = group["switched"][6:9]
+            tail = None
+        if tail is None:
+            net = stack[0]["nets"][0]
+            tail = {"name": "dummy", "w": SMALL, "l": SMALL, "nets": [net, net]}
+        rows = [cells[name] for name in ("r4", "r3", "r2", "short")]
+        segments.append((stack + [tail], cl, rows, False, bottom_channel))
+    return segments, len(columns) * (UNIT + COLUMN_GAP)
+
+
+def row_length(fingers):
+    length = 1.2
+    previous = None
+    for part in islands(fingers):
+        if previous is not None:
+            length += LVT_GAP if part["lvt"] != previous else ISLAND_GAP
+        previous = part["lvt"]
+        length += SD + sum(finger["l"] + SD for finger in part["fingers"])
+    return length
+
+
+def pack(groups, width):
+    """First fit, longest first; groups marked loose fill the gaps and may break across rows."""
+    rows = []
+    for fingers in sorted((group for group, loose in groups if not loose), key=row_length, reverse=True):
+        for row in rows:
+            if row_length(row + fingers) <= width:
+                row.extend(fingers)
+                break
+        else:
+            rows.append(list(fingers))
+    for fingers in (group for group, loose in groups if loose):
+        rest = list(fingers)
+        for row in rows:
+            count = 0
+            while count < len(rest) and row_length(row + rest[:count + 1]) <= width:
+                count += 1
+            row.extend(rest[:count])
+            rest = rest[count:]
+            if not rest:
+                break
+        while rest:
+            count = 1
+            while count < len(rest) and row_length(rest[:count + 1]) <= width:
+                count += 1
+            rows.append(rest[:count])
+            rest = rest[count:]
+    return rows
+
+
+def plan_rows(devices, width):
+    def names(path, group, *suffixes):
+        return [f"{path}.{group}.{suffix}" if group else f"{path}.{suffix}" for suffix in suffixes]
+
+    def mix(*groups):
+        return interleave(*[finger_list(devices, group) for group in groups])
+
+    otas = ("xota1", "xota2")
+    paths = ("xpath_i", "xpath_q")
+    nmos = []
+    pmos = []
+
+    # tail and sink mirrors
+    for ota in otas:
+        nmos.append((mix(names("xpath_i", ota, "xmt1"), names("xpath_q", ota, "xmt1"))
+                     + mix(names("xpath_q", ota, "xmt2"), names("xpath_i", ota, "xmt2")), False))
+        nmos.append((mix(names("xpath_i", ota, "xmfp", "xmfn", "xmta", "xmtb"),
+                         names("xpath_q", ota, "xmfp", "xmfn", "xmta", "xmtb")), False))
+
+    # path bias and steer sources
+    nmos.append((mix(names("xpath_i", None, "xdsh"), names("xpath_q", None, "xdsh"))
+                 + mix(names("xpath_i", None, "xnpb"), names("xpath_q", None, "xnpb")), False))
+    nmos.append((mix(names("xpath_q", None, "xdsq"), names("xpath_i", None, "xdsq"))
+                 + mix(names("xpath_i", None, "xtsq", "xnpc"), names("xpath_q", None, "xtsq", "xnpc")), False))
+
+    # input pairs, sense pairs and steer switches
+    pairs = []
+    for ota in otas:
+        for suffix in ("xm1p", "xm1n", "xm2p", "xm2n"):
+            for path in paths:
+                pairs += finger_list(devices, names(path, ota, suffix))
+    nmos.append((pairs, False))
+    nmos.append((mix(*[names(path, ota, "xma1", "xma2", "xmb1", "xmb2") for ota in otas for path in paths]), False))
+    nmos.append((mix(names("xpath_i", None, "xrsq", "xhsq", "xssn", "xssp"),
+                     names("xpath_q", None, "xrsq", "xhsq", "xssn", "xssp")), False))
+
+    # common-mode sinks and cascodes
+    nmos.append((mix(*[names(path, ota, "xmbp", "xmbn", "xmnc", "xmkp", "xmkn") for ota in otas for path in paths]), False))
+
+    # gate capacitors and weak diodes
+    nmos.append((mix(*[names(path, ota, "xcgp", "xcgn") for ota in otas for path in paths]), True))
+    nmos.append((mix(names("xpath_i", None, "xnnc"), names("xpath_q", None, "xnnc")), True))
+
+    # folding sources, cascodes and the common-mode mirror
+    for ota in otas:
+        pmos.append((mix(names("xpath_i", ota, "xmsp"), names("xpath_q", ota, "xmsp"))
+                     + mix(names("xpath_q", ota, "xmsn"), names("xpath_i", ota, "xmsn")), False))
+        pmos.append((mix(names("xpath_i", ota, "xmcp", "xmcn", "xmpd", "xmpr", "xmpm"),
+                         names("xpath_q", ota, "xmcp", "xmcn", "xmpd", "xmpr", "xmpm")), False))
+
+    # pmos bias and range switches
+    pmos.append((mix(names("xpath_i", None, "xppb", "xpnc", "xppc"), names("xpath_q", None, "xppb", "xpnc", "xppc")), False))
+    pmos.append((mix(*[names(path, bank, "xsa", "xsb") for bank in ("xcap1", "xcap2") for path in paths]), False))
+
+    rows = [Row("n", fingers) for fingers in pack(nmos, width)] + [Row("p", fingers) for fingers in pack(pmos, width)]
+    placed = {finger["device"]["name"] for row in rows for finger in row.groups}
+    missing = [name for name, device in devices.items() if "cap_mim" not in device["model"] and name not in placed]
+    if missing:
+        raise ValueError(f"devices not placed: {missing}")
+    return rows
+
+
+def place_spines(channels, ports, field_x):
+    """Give every net that spans channels, and every port, a met2 spine in the field right of
+    the array, where no stub runs: I spines first, then shared ones, then Q spines in mirror order."""
+    presence = {}
+    for number, channel in enumerate(channels):
+        for x, net, _ in channel.pins:
+            presence.setdefault(net, {}).setdefault(number, []).append(x)
+        if channel.shield:
+            presence.setdefault(channel.shield, {}).setdefault(number, [])
+    field = [net for net in presence if len(presence[net]) > 1 or net in ports]
+    i_nets = sorted(net for net in field if path_of(net) == "i")
+    shared = sorted(net for net in field if path_of(net) == "")
+    q_nets = [net for mate in reversed(i_nets) for net in field if path_of(net) == "q" and twin(net) == mate]
+    q_nets += sorted(net for net in field if path_of(net) == "q" and net not in q_nets)
+    spines = {net: field_x + number * SPINE_PITCH for number, net in enumerate(i_nets + shared + q_nets)}
+    return spines, presence
+
+
+def main():
+    subckts = read_subckts(SCHEMATICS)
+    ports = subckts[TOP]["ports"]
+    devices = flatten(subckts, TOP, ports, "", {})
+    canvas = Canvas()
+
+    top_channel = Channel(0.0, -1, "met4")
+    bottom_channel = Channel(0.0, 1, "met4")
+    segments, array_right = plan_array(devices, top_channel, bottom_channel)
+    for stack, cl, rows, exit_up, channel in segments:
+        draw_segment(canvas, stack, cl, rows, exit_up, channel)
+
+    # Each row is drawn once on a scratch canvas to learn its pins, because the channel
+    # depths, and so the row positions, depend on the spines of every channel.
+    rows = plan_rows(devices, ROW_WIDTH)
+    trials = []
+    for row in rows:
+        pins, right, top = draw_row(Canvas(), row, 0.0, 0.0, "VSS" if row.kind == "n" else "VDDA")
+        channel = Channel(0.0, 1, "met2")
+        channel.pins = pins
+        trials.append((row, channel, top))
+    channels = [top_channel, bottom_channel] + [channel for _, channel, _ in trials]
+
+    spines, presence = place_spines(channels, set(ports), array_right + 1.0)
+    for channel in channels:
+        channel.assign(spines)
+
+    # stack the rows under the array
+    cursor = bottom_channel.edge - bottom_channel.depth() - 0.6
+    for row, channel, top in trials:
+        yd = cursor - top
+        pins, right, _ = draw_row(canvas, row, 0.0, yd, "VSS" if row.kind == "n" else "VDDA")
+        channel.edge = yd - 0.9
+        channel.pins = pins
+        cursor = channel.edge - channel.depth() - 0.6
+
+    for channel in channels:
+        channel.draw(canvas)
+
+    # spines and port labels
+    for net, x in spines.items():
+        ys = []
+        for number in presence[net]:
+            channel = channels[number]
+            ends = channel.shields if net == channel.shield else [channel.tracks[net]]
+            ys += [(channel.level(layer, index), layer) for layer, index, _, _ in ends]
+        low = min(y for y, _ in ys)
+        high = max(y for y, _ in ys)
+        canvas.rect("met2", x - SPINE_W / 2, min(low - 0.2, high - 0.6), x + SPINE_W / 2, high + 0.2)
+        for y, layer in ys:
+            if layer == "met1":
+                canvas.rect("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+                canvas.square("via1", x, y, 0.15)
+            else:
+                canvas.rect("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+                canvas.square("via2", x, y, 0.2)
+        if net in ports:
+            canvas.rect("met2_pin", x - SPINE_W / 2, high - 0.2, x + SPINE_W / 2, high + 0.2)
+            canvas.text("met2_label", x, high, net)
+
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    canvas.layout.write(str(OUTPUT))
+    box = canvas.cell.dbbox()
+    print(f"{OUTPUT.relative_to(ROOT)}: {box.width():.1f} x {box.height():.1f} um, {box.area():.0f} um2")
+
+
+if __name__ == "__main__":
+    main()
