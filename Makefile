@@ -2,10 +2,11 @@ SIGNOFF ?= signoff
 CONFIG := signoff/mudtone.toml
 PYTHON ?= python3
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps rtl tx test signoff sim clean
+.PHONY: all deps rtl kit gds extracted layout-plot tx plots test signoff sim clean
 
-all: rtl
+all: rtl kit extracted
 
 deps: build/deps.stamp
 
@@ -20,19 +21,49 @@ build/ctrl.vvp: rtl/ctrl.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-# whole modulator at one corner, both symbols, with the output spectrum plotted
-tx: deps rtl
+# kit models for the block testbenches, which run under plain ngspice
+kit: build/kit.spice
+
+build/kit.spice:
+	mkdir -p build
+	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(CORNER)" > $@
+
+# drawn shaper core; its connectivity and sizes come from the schematic files
+gds: build/gds/shaper.gds
+
+build/gds/shaper.gds: layout/shaper.py spice/shaper.spice spice/shaper_path.spice spice/ota_fc.spice spice/capbank.spice
+	$(PYTHON) layout/shaper.py
+
+# extracted core with its fingers merged, which every bench simulates
+extracted: build/merged/shaper.spice
+
+build/merged/shaper.spice: build/gds/shaper.gds layout/merge_fingers.py
+	$(SIGNOFF) extract layout/extract.toml shaper
+	$(PYTHON) layout/merge_fingers.py build/extracted/shaper.spice $@
+
+layout-plot: build/gds/shaper.gds layout/plot_shaper.py
+	$(PYTHON) layout/plot_shaper.py
+
+# whole modulator at one corner, both symbols, with and without supply ripple
+tx: deps rtl extracted
+	@echo "tx_wide at $(CORNER): two whole-circuit transients of 7.5 us side by side, about 10 to 20 minutes;"
+	@echo "runs in build/sim/tx_wide, spectrum in build/plots/spectrum_tx_wide.png"
 	$(SIGNOFF) sim $(CONFIG) tx_wide --corner $(CORNER) --samples 0 --out build/sim/tx_wide
-	$(PYTHON) -m mudtone_meas.plot build/sim/tx_wide doc/spectrum_tx_wide.png
+	mkdir -p build/plots
+	$(PYTHON) -m mudtone_meas.plot build/sim/tx_wide build/plots/spectrum_tx_wide.png
+
+# refreshes the datasheet's copy of the plots from the last make tx
+plots: build/plots/spectrum_tx_wide.png
+	cp build/plots/spectrum_tx_wide.png doc/spectrum_tx_wide.png
 
 # one bench at one corner: make sim BENCH=loops CORNER=ss_cold
-sim: rtl
+sim: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)
 
 test: deps rtl
 	$(PYTHON) -m pytest -q
 
-signoff: rtl
+signoff: rtl extracted
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

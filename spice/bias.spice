@@ -10,44 +10,44 @@ xnf VBGM IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 p
 xne vbpc en sr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrb vbp vbpc VSS sky130_fd_pr__res_high_po_0p35 l=120
 xpc0 vbp vbpc s0 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp0 s0 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp0 s0 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down pull-up on the mirror gates
 xpe vbp en VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Every mirror device is one w=2 l=8 unit with m, because the per-path outputs must match to
-* 0.5% and the pfet_01v8 current per width depends on the drawn width.
+* every mirror device is a w=1 unit with m, because a w=1 pfet_01v8 carries about 30% more
+* current per width than a w=4 one at the same vsg
 * ish outputs, one unit always on and three units for the wide range (0.5 uA a unit)
-xpia cia vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpib bia vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpia cia vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpib bia vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsia cia rngb bia VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcia ish_i vbpc cia VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xpqa cqa vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpqb bqa vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpqa cqa vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpqb bqa vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsqa cqa rngb bqa VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcqa ish_q vbpc cqa VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * isq outputs, two units always on and two for the wide range
-xpib2 cib vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpib3 bib vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpib2 cib vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpib3 bib vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsib cib rngb bib VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcib isq_i vbpc cib VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xpqb2 cqb vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpqb3 bqb vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpqb2 cqb vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpqb3 bqb vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsqb cqb rngb bqb VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcqb isq_q vbpc cqb VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * igm outputs, 20 units
-xpig cig vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpig cig vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcig igm_i vbpc cig VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpqg cqg vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpqg cqg vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcqg igm_q vbpc cqg VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VBGM replica chain, one finger of the Gm pair at 1/40 of its current on top of the PTAT drop across xrl
 * xpx has no cascode because node x comes within 0.1 V of VDDA at ss_cold
-xpx x vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpx x vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd x x m VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnp m m s VSS sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xrl s VSS VSS sky130_fd_pr__res_high_po_0p35 l=265
@@ -57,26 +57,26 @@ xns VDDA x VBGM VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 m=4 mult=4 ad=2.32 as=
 
 * VCM divider, 7 units over 13 units
 xpv t0 enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrv1 t0 t1 VSS sky130_fd_pr__res_high_po_0p35 l=30
-xrv2 t1 t2 VSS sky130_fd_pr__res_high_po_0p35 l=30
-xrv3 t2 t3 VSS sky130_fd_pr__res_high_po_0p35 l=30
-xrv4 t3 t4 VSS sky130_fd_pr__res_high_po_0p35 l=30
-xrv5 t4 t5 VSS sky130_fd_pr__res_high_po_0p35 l=30
-xrv6 t5 t6 VSS sky130_fd_pr__res_high_po_0p35 l=30
-xrv7 t6 VCM VSS sky130_fd_pr__res_high_po_0p35 l=30
-xrv8 VCM u1 VSS sky130_fd_pr__res_high_po_0p35 l=30
-xrv9 u1 u2 VSS sky130_fd_pr__res_high_po_0p35 l=30
-xrv10 u2 u3 VSS sky130_fd_pr__res_high_po_0p35 l=30
-xrv11 u3 u4 VSS sky130_fd_pr__res_high_po_0p35 l=30
-xrv12 u4 u5 VSS sky130_fd_pr__res_high_po_0p35 l=30
-xrv13 u5 u6 VSS sky130_fd_pr__res_high_po_0p35 l=30
-xrv14 u6 u7 VSS sky130_fd_pr__res_high_po_0p35 l=30
-xrv15 u7 u8 VSS sky130_fd_pr__res_high_po_0p35 l=30
-xrv16 u8 u9 VSS sky130_fd_pr__res_high_po_0p35 l=30
-xrv17 u9 u10 VSS sky130_fd_pr__res_high_po_0p35 l=30
-xrv18 u10 u11 VSS sky130_fd_pr__res_high_po_0p35 l=30
-xrv19 u11 u12 VSS sky130_fd_pr__res_high_po_0p35 l=30
-xrv20 u12 b0 VSS sky130_fd_pr__res_high_po_0p35 l=30
+xrv1 t0 t1 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrv2 t1 t2 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrv3 t2 t3 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrv4 t3 t4 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrv5 t4 t5 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrv6 t5 t6 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrv7 t6 VCM VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrv8 VCM u1 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrv9 u1 u2 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrv10 u2 u3 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrv11 u3 u4 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrv12 u4 u5 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrv13 u5 u6 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrv14 u6 u7 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrv15 u7 u8 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrv16 u8 u9 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrv17 u9 u10 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrv18 u10 u11 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrv19 u11 u12 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrv20 u12 b0 VSS sky130_fd_pr__res_high_po_0p35 l=15
 xnv b0 en VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnvd VCM enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends bias

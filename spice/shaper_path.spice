@@ -5,10 +5,10 @@
 * bias
 * The pbias diode runs 8 units, because from power-down it must slew the PMOS gate line of both
 * OTAs within a fraction of a tone period, ahead of the cascode biases.
-xdsh ish ish VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnpb pbias ish VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdsh ish ish VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnpb pbias ish VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xppb pbias pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnpc pcas ish VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnpc pcas ish VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * weak diode, 0.3 V across the sources
 xppc pcas pcas VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpnc ncas pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
