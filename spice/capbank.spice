@@ -1,9 +1,10 @@
 .subckt capbank A B rng VDDA
 
 * fixed unit
-* smaller than the switched units to allow for the OTA output gate capacitors
-xca0 A B sky130_fd_pr__cap_mim_m3_1 w=14.77 l=14.77
-xcb0 B A sky130_fd_pr__cap_mim_m3_1 w=14.77 l=14.77
+* Sized against the extracted core, whose wiring and floating narrow-range plates add about
+* 0.25 pF across each integrator in the wide range.
+xca0 A B sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcb0 B A sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * narrow-range units, nine a side on one switch
 * In the wide range the switched plates float and only the off switches define their DC.
