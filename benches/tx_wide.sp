@@ -14,8 +14,8 @@ mudtone tx_wide: whole modulator, wide range, both symbols in one run
 .include ../spice/baseband.spice
 .include ../spice/mudtone_tx.spice
 
-* KLU factors this netlist about twice as fast as the default solver
-.option klu
+* The default solver, because KLU finds no operating point at ss_cold, where the shaper's cascode
+* bias lines carry almost no current in power-down and leave the matrix close to singular.
 
 .param vdd=1.8 vddd=1.8 data=0 ripple=0
 .param range=1 lo_run=1

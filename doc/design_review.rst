@@ -1,9 +1,9 @@
 Design review
 =============
 
-The failing cases below were found in a design review of the plan before any circuit was built, by hand
-arithmetic from the PDK's model cards. The plan was changed to answer each one, and the last column names the run or
-test that covers it now.
+The failing cases below were found in design reviews, by hand arithmetic from the PDK's model cards and by reading
+the netlists and recorded figures. Cases 1 to 11 came before any circuit was built, cases 12 to 21 after the first
+whole circuit. The plan was changed to answer each one, and the last column names the run or test that covers it now.
 A row of the pending list is named where that run does not exist yet or its figure is not met.
 
 .. list-table::
@@ -85,3 +85,76 @@ A row of the pending list is named where that run does not exist yet or its figu
      - ENABLE is held low until both supplies are in range, and every state but the running one holds the clamp.
      - A logic testbench case over all states (pending with ``ctrl_bench``); a start-up run from a supply ramp
        (pending).
+   * - 12
+     - sideband_wide was judged on a schematic shaper, so routing capacitance across one path's integrator (60 fF
+       on the Q path's C2 costs about 8% of gain and 3.4 deg) could lower the figure with DRC and LVS clean.
+     - a missed row that no check sees
+     - The shaper is drawn, and every bench of the models configuration runs its extracted netlist with the rest
+       schematic, at every corner and for both symbols.
+     - ``sideband_wide`` on the extracted core (tx_wide); ``narrow_suppression`` in the shaper's analog
+       configuration. The extracted core showed the case: its parasitics lowered wide-range f0 from 0.83 to
+       0.67 fm until the fixed capacitor unit was resized, and I/Q coupling in the routing left 1.65 deg of
+       systematic phase error.
+   * - 13
+     - The model took its parameters from the Gm drain currents of the very run it is compared with, so the
+       agreement row could not see loading of the paths by the running mixer.
+     - a row that cannot fail
+     - The model's parameters come from a baseband run with the carrier held static, of the same netlist, corner
+       and draw, and the whole-circuit run is only compared.
+     - ``model_agreement`` (pending: the model is not built yet). The static-carrier baseband run exists
+       (``shaper_narrow`` at range 1) and prints the per-draw I/Q gain and phase.
+   * - 14
+     - A kit device written with m=N and no mult draws one finger's mismatch for all N, so the first mismatch run
+       read far too low.
+     - a mismatch row read wrongly
+     - mult=N beside every m=N. The extracted core's fingers are merged into one device with m and mult.
+     - ``sideband_mismatch``; the pair-offset testbench in ``benches/blocks`` (offset sigma 10.1 mV with m alone,
+       0.98 mV with mult), recorded in the note on the mismatch run.
+   * - 15
+     - One tx_wide run took 19 to 20 core-minutes, and the whole CI about six core-hours, too much for a two-core
+       machine within 120 minutes.
+     - nothing lands from a two-core machine
+     - Both symbols in one run, 64 fewer capacitor-bank switches, the extracted core with merged fingers, the mixer
+       fault aimed at the static-carrier bench.
+     - tx_wide's CPU time against the first cut and the CI's wall and CPU time, in the README's cost table.
+   * - 16
+     - A fault in a drawn block that patches only the schematic leaves the extracted netlist clean, so the fault
+       is not caught once the benches run the layout.
+     - CI red, and the circuit fault lost
+     - The layout script takes every device and net from the schematic files, and the fault's build remakes the
+       GDS, the extraction and the merged netlist (``make extracted``).
+     - ``narrow_unit_unswitched`` in both configurations; ``layout_q_unit_on_i_net`` (lvs) in the analog one.
+   * - 17
+     - On two cores the serial parts of CI (set-up, extraction, agreement runs, faults) add up past 120 minutes at
+       8 core-minutes a whole-circuit run.
+     - nothing lands past 120 minutes
+     - Both symbols in one run (14 whole-circuit runs before the agreement runs), the mixer fault on a short bench.
+     - The CI's wall time and CPU total, recorded in the README; the two-core wall time is estimated from the CPU
+       total, not measured.
+   * - 18
+     - A numerical image floor 55 dB below the wanted tone moves a 46 dBc image by several dB, enough to fail the
+       agreement row with no model error.
+     - a false agreement miss
+     - tx_wide prints floor_dbc from the half-integer bins in runs without ripple, and carrier_dbc.
+     - floor_dbc in every run without ripple. A reference run at reltol 1e-4 read the same floor as the default
+       tolerance (-62.8 dBc before the swap at tt), so that floor is settling of the circuit, not numerical error.
+   * - 19
+     - range_q comes straight from the synchroniser, so the banks and bias switch a whole tone period before the
+       clamp closes and READY falls after a range change.
+     - a bad period with READY high
+     - range_q becomes a register loaded only while clamp is high.
+     - ``ctrl_bench`` (pending: the logic change and its testbench are not built yet).
+   * - 20
+     - Mismatch draws follow the order in which ngspice expands instances, so an extracted core (another order,
+       with dummies) makes every sample a new draw.
+     - a met row failing after a layout change
+     - Sizing from each draw's I/Q gain and phase spread rather than from eight draws; the shaper expands last in
+       the netlist; the mismatch rows count only on the extracted core.
+     - ``iq_gain_sigma_wide`` and ``iq_phase_sigma_wide`` (shaper_narrow at range 1, eight samples);
+       ``sideband_mismatch`` on the extracted core.
+   * - 21
+     - While ENABLE is low the running carrier pumps DUMP, and with it the mixer's isolated p-well, to 2.07 V on
+       average at VDDA = 1.8 V, which forward-biases the p-well to deep n-well junction.
+     - reliability in power-down
+     - PMOS switches in the summer hold OUTP, OUTN and DUMP at VDDA while ENABLE is low.
+     - The power-down bench prints the highest mixer-node excursion above VDDA before ENABLE.

@@ -12,7 +12,7 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
-    "met2_label": (69, 5), "met2_pin": (69, 16),
+    "met2_label": (69, 5), "met2_pin": (69, 16), "met4_label": (71, 5), "met4_pin": (71, 16),
 }
 
 # device geometry (um)
@@ -28,6 +28,8 @@ PITCH = {"met1": M1_PITCH, "met3": TRACK_PITCH}
 WIDTH = {"met1": M1_W, "met3": TRACK_W}
 SPINE_W = 0.26
 SPINE_PITCH = 0.45
+RISER_W = 0.4
+RISER_PITCH = 0.8
 ROW_WIDTH = 300.0
 
 # capacitor array geometry (um)
@@ -131,10 +133,13 @@ def finger_list(devices, names):
 
 
 def interleave(*sequences):
+    """Fingers in rounds that alternate in direction (A B B A A B ...), so that equal groups
+    share one centroid."""
     order = []
     longest = max(len(sequence) for sequence in sequences)
     for index in range(longest):
-        for sequence in sequences:
+        ring = sequences if index % 2 == 0 else sequences[::-1]
+        for sequence in ring:
             if index < len(sequence):
                 order.append(sequence[index])
     return order
@@ -275,6 +280,7 @@ class Channel:
         self.tracks = {}
         self.shield = "VSS"
         self.shields = []
+        self.met3_only = set()
 
     def span(self, spines):
         nets = {}
@@ -317,19 +323,21 @@ class Channel:
             rows[index].append((low, high))
             self.tracks[net] = (layer, index, low, high)
 
-        def lighter():
+        def lighter(net):
+            if net in self.met3_only:
+                return "met3"
             return min(self.layers, key=lambda layer: (len(tracks[layer]) + 1) * PITCH[layer])
 
         by_path = {"i": [], "": [], "q": []}
         for net in sorted(spans, key=lambda name: spans[name][0]):
             by_path[path_of(net)].append(net)
         for net in by_path["i"]:
-            place(net, lighter(), 0)
+            place(net, lighter(net), 0)
         for layer in self.layers:
             blocks[layer]["first"] = len(tracks[layer])
         for net in by_path[""]:
             if net != self.shield:
-                layer = lighter()
+                layer = lighter(net)
                 place(net, layer, blocks[layer]["first"])
         for layer in self.layers:
             tracks[layer].append([spans[self.shield]])
@@ -338,7 +346,7 @@ class Channel:
         self.tracks[self.shield] = self.shields[-1]
         for net in sorted(by_path["q"], key=lambda name: self.tracks.get(twin(name), (None, -1))[1], reverse=True):
             mate = self.tracks.get(twin(net))
-            layer = mate[0] if mate else lighter()
+            layer = mate[0] if mate else lighter(net)
             second = blocks[layer]["second"]
             place(net, layer, second, second + blocks[layer]["first"] - 1 - mate[1] if mate else None)
 
@@ -596,12 +604,8 @@ def plan_rows(devices, width):
                  + mix(names("xpath_i", None, "xtsq", "xnpc"), names("xpath_q", None, "xtsq", "xnpc")), False))
 
     # input pairs, sense pairs and steer switches
-    pairs = []
     for ota in otas:
-        for suffix in ("xm1p", "xm1n", "xm2p", "xm2n"):
-            for path in paths:
-                pairs += finger_list(devices, names(path, ota, suffix))
-    nmos.append((pairs, False))
+        nmos.append((mix(*[names(path, ota, "xm1p", "xm1n", "xm2p", "xm2n") for path in paths]), False))
     nmos.append((mix(*[names(path, ota, "xma1", "xma2", "xmb1", "xmb2") for ota in otas for path in paths]), False))
     nmos.append((mix(names("xpath_i", None, "xrsq", "xhsq", "xssn", "xssp"),
                      names("xpath_q", None, "xrsq", "xhsq", "xssn", "xssp")), False))
@@ -632,22 +636,46 @@ def plan_rows(devices, width):
     return rows
 
 
-def place_spines(channels, ports, field_x):
-    """Give every net that spans channels, and every port, a met2 spine in the field right of
-    the array, where no stub runs: I spines first, then shared ones, then Q spines in mirror order."""
+def place_spines(channels, ports, field_x, cap_channels):
+    """Give every net that spans channels, and every port, a spine. Nets of the capacitor
+    channels get a met2 spine in the field right of the array, where no stub runs (I spines
+    first, then shared ones, then Q spines in mirror order). The others get a met4 riser over
+    the rows, near the middle of their pins, and use met3 tracks only."""
     presence = {}
     for number, channel in enumerate(channels):
         for x, net, _ in channel.pins:
             presence.setdefault(net, {}).setdefault(number, []).append(x)
         if channel.shield:
             presence.setdefault(channel.shield, {}).setdefault(number, [])
-    field = [net for net in presence if len(presence[net]) > 1 or net in ports]
+    field = [net for net in presence if any(number in cap_channels for number in presence[net])]
     i_nets = sorted(net for net in field if path_of(net) == "i")
     shared = sorted(net for net in field if path_of(net) == "")
     q_nets = [net for mate in reversed(i_nets) for net in field if path_of(net) == "q" and twin(net) == mate]
     q_nets += sorted(net for net in field if path_of(net) == "q" and net not in q_nets)
     spines = {net: field_x + number * SPINE_PITCH for number, net in enumerate(i_nets + shared + q_nets)}
-    return spines, presence
+
+    risers = set()
+    taken = []
+    for net in sorted(presence, key=lambda name: (name not in ports, name)):
+        where = presence[net]
+        if net in spines or len(where) < 2 and net not in ports:
+            continue
+        low, high = min(where), max(where)
+        xs = sorted(x for positions in where.values() for x in positions)
+        centre = snap(xs[len(xs) // 2])
+        step = 0
+        while True:
+            x = centre + (step + 1) // 2 * RISER_PITCH * (1 if step % 2 else -1)
+            clash = any(abs(x - other) < RISER_PITCH - 1e-6 and not (high < lo or low > hi) for other, lo, hi in taken)
+            if not clash and 1.0 < x < field_x - 1.0:
+                break
+            step += 1
+        taken.append((x, low, high))
+        spines[net] = x
+        risers.add(net)
+    for channel in channels:
+        channel.met3_only = risers
+    return spines, presence, risers
 
 
 def main():
@@ -673,7 +701,7 @@ def main():
         trials.append((row, channel, top))
     channels = [top_channel, bottom_channel] + [channel for _, channel, _ in trials]
 
-    spines, presence = place_spines(channels, set(ports), array_right + 1.0)
+    spines, presence, risers = place_spines(channels, set(ports), array_right + 1.0, {0, 1})
     for channel in channels:
         channel.assign(spines)
 
@@ -689,7 +717,7 @@ def main():
     for channel in channels:
         channel.draw(canvas)
 
-    # spines and port labels
+    # spines, risers and port labels
     for net, x in spines.items():
         ys = []
         for number in presence[net]:
@@ -698,17 +726,21 @@ def main():
             ys += [(channel.level(layer, index), layer) for layer, index, _, _ in ends]
         low = min(y for y, _ in ys)
         high = max(y for y, _ in ys)
-        canvas.rect("met2", x - SPINE_W / 2, min(low - 0.2, high - 0.6), x + SPINE_W / 2, high + 0.2)
+        metal, width = ("met4", RISER_W) if net in risers else ("met2", SPINE_W)
+        canvas.rect(metal, x - width / 2, min(low - 0.2, high - 0.6), x + width / 2, high + 0.2)
         for y, layer in ys:
-            if layer == "met1":
+            if metal == "met4":
+                canvas.rect("met3", x - 0.3, y - TRACK_W / 2, x + 0.3, y + TRACK_W / 2)
+                canvas.square("via3", x, y, 0.2)
+            elif layer == "met1":
                 canvas.rect("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
                 canvas.square("via1", x, y, 0.15)
             else:
                 canvas.rect("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
                 canvas.square("via2", x, y, 0.2)
         if net in ports:
-            canvas.rect("met2_pin", x - SPINE_W / 2, high - 0.2, x + SPINE_W / 2, high + 0.2)
-            canvas.text("met2_label", x, high, net)
+            canvas.rect(f"{metal}_pin", x - width / 2, high - 0.2, x + width / 2, high + 0.2)
+            canvas.text(f"{metal}_label", x, high, net)
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     canvas.layout.write(str(OUTPUT))
