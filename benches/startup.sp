@@ -34,10 +34,8 @@ tran $&tstep $&tstop
 
 let vcm = v(xdut.xbaseband.vcm)
 let vbgm = v(xdut.xbaseband.vbgm)
-let ish_i = v(xdut.xbaseband.ish_i)
-let ish_q = v(xdut.xbaseband.ish_q)
-let isq_i = v(xdut.xbaseband.isq_i)
-let isq_q = v(xdut.xbaseband.isq_q)
+let ish = v(xdut.xbaseband.ish)
+let isq = v(xdut.xbaseband.isq)
 let igm_i = v(xdut.xbaseband.igm_i)
 let igm_q = v(xdut.xbaseband.igm_q)
 let cm_vi2 = (v(xdut.xbaseband.vi2p) + v(xdut.xbaseband.vi2n))/2
@@ -45,7 +43,7 @@ let cm_vq2 = (v(xdut.xbaseband.vq2p) + v(xdut.xbaseband.vq2n))/2
 let cm_gi = (v(xdut.xbaseband.gip) + v(xdut.xbaseband.gin))/2
 let cm_gq = (v(xdut.xbaseband.gqp) + v(xdut.xbaseband.gqn))/2
 let cm_out = (v(OUTP) + v(OUTN))/2
-foreach wave vcm vbgm ish_i ish_q isq_i isq_q igm_i igm_q cm_vi2 cm_vq2 cm_gi cm_gq cm_out
+foreach wave vcm vbgm ish isq igm_i igm_q cm_vi2 cm_vq2 cm_gi cm_gq cm_out
   let trace = $wave
   let final = trace[length(trace) - 1]
   let band = 0.01*abs(final)

@@ -35,6 +35,7 @@ ROW_WIDTH = 300.0
 # capacitor array geometry (um)
 UNIT = 15.6
 COLUMN_GAP = 1.8
+SPLIT_GAP = 3.45
 ROW_GAP = 1.5
 SMALL = 5.0
 PAD_INSET = 0.3
@@ -281,18 +282,24 @@ class Channel:
         self.shield = "VSS"
         self.shields = []
         self.met3_only = set()
+        self.lead = "i"
 
     def span(self, spines):
         nets = {}
         for x, net, _ in self.pins:
             low, high = nets.get(net, (x, x))
             nets[net] = (min(low, x), max(high, x))
-        # A net's track runs on to its twin's spine, so that I and Q tracks are equally long.
+        # A net's track runs on to its twin's spine and covers its twin's pins, so that I and Q
+        # tracks are equally long.
         for net in nets:
             if net in spines:
                 low, high = nets[net]
                 ends = [spines[net], spines.get(twin(net), spines[net])]
                 nets[net] = (min(low, *ends), max(high, *ends))
+        for net, (low, high) in list(nets.items()):
+            if twin(net) in nets and path_of(net) == "i":
+                other_low, other_high = nets[twin(net)]
+                nets[net] = nets[twin(net)] = (min(low, other_low), max(high, other_high))
         if self.shield:
             low = min(low for low, _ in nets.values())
             high = max(high for _, high in nets.values())
@@ -331,7 +338,8 @@ class Channel:
         by_path = {"i": [], "": [], "q": []}
         for net in sorted(spans, key=lambda name: spans[name][0]):
             by_path[path_of(net)].append(net)
-        for net in by_path["i"]:
+        follow = "q" if self.lead == "i" else "i"
+        for net in by_path[self.lead]:
             place(net, lighter(net), 0)
         for layer in self.layers:
             blocks[layer]["first"] = len(tracks[layer])
@@ -344,7 +352,7 @@ class Channel:
             blocks[layer]["second"] = len(tracks[layer])
             self.shields.append((layer, len(tracks[layer]) - 1) + spans[self.shield])
         self.tracks[self.shield] = self.shields[-1]
-        for net in sorted(by_path["q"], key=lambda name: self.tracks.get(twin(name), (None, -1))[1], reverse=True):
+        for net in sorted(by_path[follow], key=lambda name: self.tracks.get(twin(name), (None, -1))[1], reverse=True):
             mate = self.tracks.get(twin(net))
             layer = mate[0] if mate else lighter(net)
             second = blocks[layer]["second"]
@@ -504,10 +512,18 @@ def plan_array(devices, top_channel, bottom_channel):
                 columns.append((bank, side, top_path, bottom_path))
     columns.append(None)
 
+    # An I column and a Q column are parted by a wider gap that holds a met3 wall.
+    lefts = [0.0]
+    gaps = []
+    for left, right in zip(columns, columns[1:]):
+        split = bool(left and right and left[2] != right[2])
+        gaps.append((lefts[-1] + UNIT, split))
+        lefts.append(lefts[-1] + UNIT + (SPLIT_GAP if split else COLUMN_GAP))
+
     segments = []
     seen = {}
     for number, column in enumerate(columns):
-        cl = number * (UNIT + COLUMN_GAP)
+        cl = lefts[number]
         if column is None:
             dummy = {"name": "dummy", "w": UNIT, "l": UNIT, "nets": ["VSS", "VSS"]}
             small = dict(dummy, w=SMALL, l=SMALL)
@@ -535,7 +551,28 @@ def plan_array(devices, top_channel, bottom_channel):
             tail = {"name": "dummy", "w": SMALL, "l": SMALL, "nets": [net, net]}
         rows = [cells[name] for name in ("r4", "r3", "r2", "short")]
         segments.append((stack + [tail], cl, rows, False, bottom_channel))
-    return segments, len(columns) * (UNIT + COLUMN_GAP)
+    return segments, gaps, lefts[-1] + UNIT + COLUMN_GAP
+
+
+def draw_shields(canvas, gaps, top_channel, bottom_channel):
+    """A VSS wall of met4 in every gap of the array, tied to the shield track of both channels,
+    and one of met3 as well between I and Q columns. The met3 wall keeps 1.2 um from the
+    bottom plate tabs and 1.34 um from the next capm."""
+    for cr, split in gaps:
+        if split:
+            low = bottom_channel.edge + 1.6
+            high = top_channel.edge - 1.6
+            canvas.rect("met3", cr + 1.66, low, cr + 2.06, high)
+            steps = int((high - low - 1.0) / 5.0)
+            for index in range(steps + 1):
+                canvas.square("via3", cr + 1.86, low + 0.5 + index * (high - low - 1.0) / steps, 0.2)
+            x1, x2 = cr + 1.51, cr + 2.21
+        else:
+            x1, x2 = cr + 0.8, cr + 1.5
+        canvas.rect("met4", x1, bottom_channel.edge, x2, top_channel.edge)
+        middle = (x1 + x2) / 2
+        top_channel.pins.append((middle, "VSS", top_channel.edge))
+        bottom_channel.pins.append((middle, "VSS", bottom_channel.edge))
 
 
 def row_length(fingers):
@@ -559,20 +596,22 @@ def pack(groups, width):
                 break
         else:
             rows.append(list(fingers))
+    # A loose group breaks only between pairs of fingers, which interleave() makes I and Q
+    # twins, so that no I net gets a channel track that its Q twin lacks.
     for fingers in (group for group, loose in groups if loose):
         rest = list(fingers)
         for row in rows:
             count = 0
-            while count < len(rest) and row_length(row + rest[:count + 1]) <= width:
-                count += 1
+            while count < len(rest) and row_length(row + rest[:count + 2]) <= width:
+                count += 2
             row.extend(rest[:count])
             rest = rest[count:]
             if not rest:
                 break
         while rest:
-            count = 1
-            while count < len(rest) and row_length(rest[:count + 1]) <= width:
-                count += 1
+            count = 2
+            while count < len(rest) and row_length(rest[:count + 2]) <= width:
+                count += 2
             rows.append(rest[:count])
             rest = rest[count:]
     return rows
@@ -686,9 +725,10 @@ def main():
 
     top_channel = Channel(0.0, -1, "met4")
     bottom_channel = Channel(0.0, 1, "met4")
-    segments, array_right = plan_array(devices, top_channel, bottom_channel)
+    segments, gaps, array_right = plan_array(devices, top_channel, bottom_channel)
     for stack, cl, rows, exit_up, channel in segments:
         draw_segment(canvas, stack, cl, rows, exit_up, channel)
+    draw_shields(canvas, gaps, top_channel, bottom_channel)
 
     # Each row is drawn once on a scratch canvas to learn its pins, because the channel
     # depths, and so the row positions, depend on the spines of every channel.
@@ -702,7 +742,10 @@ def main():
     channels = [top_channel, bottom_channel] + [channel for _, channel, _ in trials]
 
     spines, presence, risers = place_spines(channels, set(ports), array_right + 1.0, {0, 1})
-    for channel in channels:
+    # The path nearer the pins alternates from channel to channel, so that the I and Q nets
+    # share the near and far places, which see different neighbours.
+    for number, channel in enumerate(channels):
+        channel.lead = "iq"[number % 2]
         channel.assign(spines)
 
     # stack the rows under the array

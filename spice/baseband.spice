@@ -6,7 +6,9 @@ xinbuf VDDD VSS BBI BBQ DATA RANGE ENABLE bb_i bb_ib bb_q bb_qb clk_bb data_d ra
 xctrl clk_bb en_d data_d range_d sel_l clamp_l run_l rng_l ready_l ctrl_logic vddd={vddd}
 
 * bias
-xbias VDDA VSS IBIAS en enb rng rngb VCM VBGM ish_i ish_q isq_i isq_q igm_i igm_q bias
+* Both paths share one ish line and one isq line, so the mirror outputs' mismatch is common to
+* I and Q and only the shaper's own tails and steer devices set the I/Q error.
+xbias VDDA VSS IBIAS en enb rng rngb VCM VBGM ish ish isq isq igm_i igm_q bias
 
 * sign swap, coupling and gm stages
 xmux_i VCM vi2p vi2n VSS VDDD mip min mux
@@ -17,7 +19,7 @@ xgm_i VDDA VSS gip gin igm_i dip din gm
 xgm_q VDDA VSS gqp gqn igm_q dqp dqn gm
 
 * sine shapers, last
-xshaper VDDA VSS bb_i bb_ib bb_q bb_qb run runb rng VCM ish_i ish_q isq_i isq_q vi2p vi2n vq2p vq2n shaper
+xshaper VDDA VSS bb_i bb_ib bb_q bb_qb run runb rng VCM ish ish isq isq vi2p vi2n vq2p vq2n shaper
 
 * estimated wire loads
 cw_vi2p vi2p VSS 15f
