@@ -2,9 +2,10 @@ SIGNOFF ?= signoff
 CONFIG := signoff/mudtone.toml
 PYTHON ?= python3
 CORNER ?= tt
+KIT_CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps rtl kit gds extracted layout-plot tx plots test signoff sim clean
+.PHONY: all deps rtl kit gds extracted layout-plot tx plots crossings test signoff sim clean
 
 all: rtl kit extracted
 
@@ -26,7 +27,7 @@ kit: build/kit.spice
 
 build/kit.spice:
 	mkdir -p build
-	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(CORNER)" > $@
+	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(KIT_CORNER)" > $@
 
 # drawn shaper core; its connectivity and sizes come from the schematic files
 gds: build/gds/shaper.gds
@@ -38,6 +39,7 @@ build/gds/shaper.gds: layout/shaper.py spice/shaper.spice spice/shaper_path.spic
 extracted: build/merged/shaper.spice
 
 build/merged/shaper.spice: build/gds/shaper.gds layout/merge_fingers.py
+	mkdir -p build/merged
 	$(SIGNOFF) extract layout/extract.toml shaper
 	$(PYTHON) layout/merge_fingers.py build/extracted/shaper.spice $@
 
@@ -55,6 +57,10 @@ tx: deps rtl extracted
 # refreshes the datasheet's copy of the plots from the last make tx
 plots: build/plots/spectrum_tx_wide.png
 	cp build/plots/spectrum_tx_wide.png doc/spectrum_tx_wide.png
+
+# crossings and the supply-ramp start-up, outside CI; rewrites doc/crossings.rst (several hours of CPU)
+crossings: deps rtl extracted
+	$(PYTHON) benches/crossings/run.py --out build/crossings
 
 # one bench at one corner: make sim BENCH=loops CORNER=ss_cold
 sim: rtl extracted

@@ -67,8 +67,8 @@ cready READY 0 1p
 .control
 set num_threads=1
 save VDDA VDDD ENABLE READY OUTP OUTN xdut.dump xdut.xbaseband.clamp xdut.xbaseband.run
-+ xdut.xbaseband.vcm xdut.xbaseband.vbgm xdut.xbaseband.ish_i xdut.xbaseband.ish_q
-+ xdut.xbaseband.isq_i xdut.xbaseband.isq_q xdut.xbaseband.igm_i xdut.xbaseband.igm_q
++ xdut.xbaseband.vcm xdut.xbaseband.vbgm xdut.xbaseband.ish
++ xdut.xbaseband.isq xdut.xbaseband.igm_i xdut.xbaseband.igm_q
 + xdut.xbaseband.vi2p xdut.xbaseband.vi2n xdut.xbaseband.vq2p xdut.xbaseband.vq2n
 + xdut.xbaseband.gip xdut.xbaseband.gin xdut.xbaseband.gqp xdut.xbaseband.gqn
 
@@ -107,10 +107,8 @@ echo "ready_periods = $&ready_periods"
 * bias and common-mode nodes, settled values just before the clamp opens
 let vcm = v(xdut.xbaseband.vcm)
 let vbgm = v(xdut.xbaseband.vbgm)
-let ish_i = v(xdut.xbaseband.ish_i)
-let ish_q = v(xdut.xbaseband.ish_q)
-let isq_i = v(xdut.xbaseband.isq_i)
-let isq_q = v(xdut.xbaseband.isq_q)
+let ish = v(xdut.xbaseband.ish)
+let isq = v(xdut.xbaseband.isq)
 let igm_i = v(xdut.xbaseband.igm_i)
 let igm_q = v(xdut.xbaseband.igm_q)
 let cm_vi2 = (v(xdut.xbaseband.vi2p) + v(xdut.xbaseband.vi2n))/2
@@ -120,7 +118,7 @@ let cm_gq = (v(xdut.xbaseband.gqp) + v(xdut.xbaseband.gqn))/2
 let cm_out = (v(OUTP) + v(OUTN))/2
 let inside = time le tclose
 let worst = 0
-foreach wave vcm vbgm ish_i ish_q isq_i isq_q igm_i igm_q cm_vi2 cm_vq2 cm_gi cm_gq cm_out
+foreach wave vcm vbgm ish isq igm_i igm_q cm_vi2 cm_vq2 cm_gi cm_gq cm_out
   let trace = $wave
   meas tran final find trace at=$&tclose
   let band = 0.01*abs(final)

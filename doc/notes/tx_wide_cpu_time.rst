@@ -1,4 +1,30 @@
 Whole-circuit transient over its CPU budget
 ===========================================
 
-The first tx_wide run at tt took about 18 minutes of one core for 5.65 us, against a budget of 8 minutes. The step count is set by the carrier's 40 ps edges, at about 115 accepted points a carrier period, and two thirds of the time goes into evaluating the device models at each Newton iteration of the roughly 360 transistors. Carrier sources with smooth edges and no breakpoints gave no fewer points. The KLU solver halved the time of the matrix work and is used in the deck. Device bypass saved another 20% but lifted the numerical floor of the image bin to about -47 dBc (70.6 dBc without it on the same netlist), and reltol 2e-3 with bypass lifted it to -37 dBc, so neither is used.
+The first tx_wide run at tt took about 18 minutes of one core for 5.65 us, against a budget of 8 minutes. The step count is set by the carrier's 40 ps edges, at about 105 accepted points a carrier period. After every breakpoint of the carrier sources ngspice restarts at a tenth of the previous step and doubles from there, and eight breakpoints fall in each carrier period. Device bypass and a looser reltol were rejected in the first cut because they lifted the numerical floor of the image bin.
+
+The levers below were measured on 3 us of tx_wide at tt with ngspice's own statistics (``rusage all``), three decks side by side as separate processes, with about ten other simulations on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - CPU for 3 us (s)
+     - Accepted points
+     - Newton iterations
+   * - first cut (386 MOSFETs, KLU)
+     - 1181
+     - 142,374
+     - 496,994
+   * - one switch a side in the capacitor bank (322 MOSFETs, KLU)
+     - 1128
+     - 140,918
+     - 494,106
+
+The 64 fewer transistors saved only 4.5%. A third deck with the longest step raised from 100 ps to 400 ps had simulated 2% more time than the second at equal CPU when it was stopped, so the step limit is no lever either. Matrix load, the evaluation of the device models, takes 83% of the time, at about 3.1 Newton iterations a point.
+
+Three more changes count against the budget. tx_wide now carries both symbols in one run of 12.1 tone periods (7.45 us), which replaces two runs of 9.2 periods. KLU is no longer used, because it found no operating point at ss_cold (about 6% slower, as measured on the first cut). The extracted core has its fingers merged into one device each with m and mult (layout/merge_fingers.py), because Magic writes every finger as its own transistor and the shaper would otherwise carry 464 transistors in place of 146.
+
+A reference run at reltol 1e-4, side by side with the default tolerance on the schematic at tt, printed the same figures to 0.12 dB (sideband 68.80 and 68.92 dBc before the swap, 45.49 and 45.49 dBc just after it) and the same half-integer floor (-62.83 dBc), so that floor is settling of the circuit and not numerical error. The three agreement draws were not run against the reference.
+
+The target of half the first cut's CPU per simulated microsecond is not met: the ratio is 0.955. The remaining levers are fewer transistors that run at the carrier step without taking part in the carrier path (the 86 of the input buffers, a quarter of the total), and a carrier source that ngspice can pass without cutting the step at each edge.

@@ -1,41 +1,0 @@
-mudtone tx_wide_sparse: whole modulator, wide range, both symbols in one run, default solver
-.include ../../spice/bias.spice
-.include ../../spice/inbuf.spice
-.include ../../spice/ota_fc.spice
-.include ../../spice/capbank.spice
-.include ../../spice/shaper_path.spice
-.include ../../spice/shaper.spice
-.include ../../spice/mux.spice
-.include ../../spice/coupler.spice
-.include ../../spice/gm.spice
-.include ../../spice/mixer.spice
-.include ../../spice/summer.spice
-.include ../../spice/ctrl_logic.spice
-.include ../../spice/baseband.spice
-.include ../../spice/mudtone_tx.spice
-
-* The default solver, because KLU finds no operating point at some crossings, where the ncas
-* lines of the shaper carry no current in power-down and are all but singular.
-
-.param vdd=1.8 vddd=1.8 data=0 ripple=0
-.param range=1 lo_run=1
-* READY rises on the seventh bbi edge after the first. DATA flips half a period before it, so
-* the synchroniser passes it to sel on the ninth edge, two periods after READY.
-.param flip_periods=6.5
-.include ../pins.spice
-
-xdut VDDA VDDD 0 LO0 LO90 LO180 LO270 BBI BBQ DATA RANGE ENABLE IBIAS OUTP OUTN READY mudtone_tx
-cload_p OUTP 0 0.5p
-cload_n OUTN 0 0.5p
-
-.save v(OUTP) v(OUTN) v(READY) v(VDDA) i(vsense) v(DATA) v(xdut.xbaseband.sel)
-.csparam tstop={tfirst + 11.15*tbb}
-
-.control
-set num_threads=1
-* two records of two tone periods, one before the swap and one after it
-tran 100p $&tstop
-write tx_wide.raw v(OUTP) v(OUTN) v(READY) v(VDDA) i(vsense) v(DATA) v(xdut.xbaseband.sel)
-rusage totcputime
-.endc
-.end
