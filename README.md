@@ -72,7 +72,8 @@ The logic (`rtl/ctrl.sv`) runs on clk_bb, the buffered BBI. ENABLE low resets it
 synchroniser. The shaper is then held (run low) and the Gm gates are clamped to VBGM for two tone periods while bias
 and common-mode loops settle. On the next rising edge the clamp opens and run rises together, so the coupling
 capacitors store only the shaper's offset. READY rises three periods later, about six tone periods after ENABLE.
-DATA passes a two-flop synchroniser, and sel changes on a rising clk_bb edge, near a zero crossing of the Q sine.
+DATA passes a two-flop synchroniser, and sel changes on a rising clk_bb edge. The swap moves the Gm coupling
+capacitors from one V2 node to the other, and the biquad rings down for about a tone period after it.
 The RANGE synchroniser is never reset and runs while ENABLE is low, so the range at release is the pin's. A later
 change of range restarts the sequence and drops READY.
 
@@ -90,36 +91,43 @@ because an input passing through x is two rising edges in Verilog.
 
 ## Use
 
-The tools come with the machine image: ngspice 45 with d_cosim, Icarus Verilog with libvvp, the SKY130 PDK under
-`PDK_ROOT`, and `signoff`. The Python packages (numpy, spicelib, matplotlib, pytest) are installed by the Makefile.
-Two commands do all the set-up and the work on a fresh machine:
+The tools come with the machine image: ngspice 45 with d_cosim, Icarus Verilog with libvvp, Magic, Netgen and
+KLayout, the SKY130 PDK under `PDK_ROOT`, and `signoff`. The Python packages (numpy, spicelib, matplotlib, pytest,
+klayout) are installed by the Makefile.
 
 | Command | What it does |
 |---|---|
-| `make tx` | Builds the logic and simulates the whole modulator at the typical corner for both symbols (and the ripple case), prints every figure, and plots the output spectrum to `doc/spectrum_tx_wide.png` |
+| `make extracted` | Draws the shaper core (`build/gds/shaper.gds`), extracts it with Magic and merges its fingers into `build/merged/shaper.spice`, the netlist that every bench simulates. Seconds |
+| `make tx` | Simulates the whole modulator at the typical corner, both symbols in one run, with and without supply ripple, prints every figure and plots the output spectrum to `build/plots/`. Two transients side by side, 10 to 20 minutes |
+| `make plots` | Copies the last `make tx` spectrum into `doc/` |
 | `make test` | Builds the logic and runs the measurement code's tests (pytest) |
-
-`make sim BENCH=loops CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off.
+| `make sim BENCH=loops CORNER=ss_cold` | One bench at one corner |
+| `make signoff` | The whole sign-off of the models configuration |
+| `make kit` | Writes `build/kit.spice` for the block testbenches in `benches/blocks`, which run under plain ngspice |
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the machine, and is judged by it alone:
-`signoff run signoff/mudtone.toml` runs every bench at the corners of the locked rows and holds each figure to the
-specification. Only a last line of `SIGNOFF PASS` is signed off. Every figure not yet met and every part not built
-yet stands in `signoff/pending`, which CI prints. `.ci/run` installs what it uses, builds the logic from source, runs
-`make test`, runs `signoff run` on every configuration in `signoff/` and prints the pending list.
+The project needs `signoff`, the sign-off tool installed on the machine, and is judged by it alone. Only a last line
+of `SIGNOFF PASS` is signed off. `signoff/mudtone.toml` (kind models) runs every bench at the corners of the locked
+rows and holds each figure to the specification, with the drawn shaper extracted and the other blocks as
+schematics. `signoff/shaper.toml` (kind analog) checks the drawn core itself: DRC in KLayout's and Magic's decks,
+LVS, extraction and the narrow-range row on the extracted core. Every figure not yet met and every part not built
+yet stands in `signoff/pending`, which CI prints. `.ci/run` installs what it uses, builds the logic and the
+extracted core from source, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints
+the pending list.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one subcircuit a file: bias, inbuf, shaper (with ota_fc and capbank), mux, coupler, gm, mixer, summer, and the levels above them (`mudtone_baseband`, `mudtone_tx`, the logic's bridges in `ctrl_logic`) |
+| `spice/` | one subcircuit a file: bias, inbuf, shaper (two shaper_path instances, with ota_fc and capbank), mux, coupler, gm, mixer, summer, and the levels above them (`mudtone_baseband`, `mudtone_tx`, the logic's bridges in `ctrl_logic`) |
 | `rtl/` | `ctrl.sv`, the reset, clamp and run sequence, READY and the DATA and RANGE synchronisers |
-| `benches/` | the sign-off decks (tx_wide, shaper_narrow, loops, startup) and their shared pin drivers; `blocks/` holds the block testbenches used while designing |
-| `mudtone_meas/` | coherent-record measurement code (sideband, spurs, ripple, I/Q gain and phase, image rejection) |
+| `layout/` | the shaper core's klayout.db script, its plot, the finger merge of the extracted netlist and the extraction configuration |
+| `benches/` | the sign-off decks (tx_wide, shaper_narrow, loops, startup, powerdown) and their shared pin drivers; `blocks/` holds the block testbenches, `crossings/` the configuration and script of the crossing runs, `startup_ramp.sp` the supply-ramp start-up |
+| `mudtone_meas/` | coherent-record measurement code (sideband, floor, carrier, spurs, ripple, I/Q gain and phase, image rejection) |
 | `tests/` | the measurement tests, and `faults/` with the planted faults |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review table and one note for each design failure met |
+| `signoff/` | the two configurations, the locked limits and the pending list |
+| `doc/` | the design review table, the crossing results, the model's description, the layout plot and one note for each design failure met |
 
 ## Cost
 
