@@ -40,7 +40,8 @@ A row of the pending list is named where that run does not exist yet or its figu
      - amplitude at a crossing, spur margin
      - IBIAS proportional to absolute temperature, so gm holds over temperature. f0 budget of 0.8 to 1.2 times
        nominal. The crossings are run outside CI and kept as rows where they fail.
-     - ``f0_over_fm`` printed by the loops bench at every corner and range. The crossing runs are pending.
+     - ``f0_over_fm`` printed by the loops bench at every corner and range; the crossing runs, recorded in the
+       crossing results.
    * - 5
      - In the narrow range a fifth of the bias divides a strong-inversion gm by only 2.9, so f0 lands well above
        fm and the narrow spur reaches -21 dBc. The MIM total also overran the area budget.
@@ -53,14 +54,16 @@ A row of the pending list is named where that run does not exist yet or its figu
        because the mux, coupler and Gm add their own mismatch.
      - model agreement
      - The model's per-path gain and phase are fitted to the Gm drain currents of the same transistor run.
-     - ``model_agreement`` (pending: the model is not built yet).
+     - ``model_agreement`` (pending: the model is not built yet). Its parameters now come from a static-carrier
+       baseband run instead (case 13).
    * - 7
      - A tx_wide run cut at 7.15 tone periods records inside the biquad's start-up, because release, clamp,
        settling and the record take 8 to 10 periods.
      - corrupts the sideband figure
-     - Nine tone periods with ENABLE placed just before a BBI edge. The measurement fails when the record does not
-       reach READY plus two periods.
-     - tx_wide, and the measurement tests ``test_short_record_fails``.
+     - ENABLE placed just before a BBI edge, both symbols in one run of 12.1 tone periods. The measurement fails
+       when sel does not swap exactly once, two periods after READY, or when the second record is cut short.
+     - tx_wide, and the measurement tests ``test_swap_at_the_wrong_time_fails`` and
+       ``test_second_record_cut_short_fails``.
    * - 8
      - CI would hold 22 whole-circuit runs of 4 to 10 minutes and a carrier-rate yield run, well over its aim.
      - CI time
@@ -71,7 +74,8 @@ A row of the pending list is named where that run does not exist yet or its figu
        26 dBc worst-of-eight row was wrong.
      - yield and acceptance bound
      - 1.0 degree and 1.7% (f0 matched to 0.4% per path), 1.9 degrees for the 26 dBc row.
-     - ``sideband_mismatch`` (tx_wide, eight samples; not met, in the pending list); ``model_yield`` (pending).
+     - ``sideband_mismatch`` (tx_wide, eight samples, extracted core); ``iq_phase_sigma_wide`` and
+       ``iq_gain_sigma_wide`` (the gain spread is not met, in the pending list); ``model_yield`` (pending).
    * - 10
      - With RANGE opposite to range_q's reset value, the synchroniser changes range_q three to four periods after
        ENABLE, which restarts the sequence and kicks the integrators.
@@ -83,8 +87,8 @@ A row of the pending list is named where that run does not exist yet or its figu
        READY may be high while the coupler gates are far from VB_GM.
      - function after such a power-up
      - ENABLE is held low until both supplies are in range, and every state but the running one holds the clamp.
-     - A logic testbench case over all states (pending with ``ctrl_bench``); a start-up run from a supply ramp
-       (pending).
+     - A logic testbench case over all states (pending with ``ctrl_bench``); a start-up run from a supply ramp,
+       recorded in the crossing results (2.31 tone periods at tt against 2, in the pending list).
    * - 12
      - sideband_wide was judged on a schematic shaper, so routing capacitance across one path's integrator (60 fF
        on the Q path's C2 costs about 8% of gain and 3.4 deg) could lower the figure with DRC and LVS clean.

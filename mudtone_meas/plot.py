@@ -56,7 +56,7 @@ def main(argv):
         axis.set_xlabel("offset from fc (fm)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("dB relative to 1 mV peak diff.")
-    figure.suptitle(f"tx_wide output spectrum, typical corner, {runs[0].parent}", fontsize=8)
+    figure.suptitle(f"tx_wide output spectrum, {runs[0].parent.name} run", fontsize=8)
     figure.tight_layout()
     figure.savefig(argv[1], dpi=90)
     print(f"wrote {argv[1]}")

@@ -22,33 +22,54 @@ range at 81.25 kHz for 300 kHz channels. Nothing is trimmed.
 
 ## Results
 
-All figures below are from one run of `signoff run signoff/mudtone.toml` on the schematic (every block as
-transistors, the logic in Icarus), at the locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors
-and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). No figure comes from the model or
-from an extracted layout yet, because neither exists. Where a row names both symbols, the two figures are DATA = 0
-and DATA = 1.
+The figures below are from the clean-clone CI run of commit 7e9f88f (`signoff run` of both configurations). In
+every bench of `signoff/mudtone.toml` the shaper is the extracted core (Magic's capacitance extraction with its
+fingers merged, `build/merged/shaper.spice`) and every other block is a schematic, all as transistors, with the
+logic in Icarus. No figure comes from the behavioural model, which is not built yet. The corners are tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Where a row
+names both symbols, tx_wide carries them in one run and the row takes the worse; the figures for DATA = 0 and
+DATA = 1 follow in brackets.
 
 | Row | Limit | tt | ss_cold | ff_hot | Met |
 |---|---|---|---|---|---|
-| function_tt, function (tone_ok) | 1 | 1, 1 | 1, 1 | 1, 1 | yes |
-| sideband_wide (dBc, schematic) | at least 30 | 69.9, 70.5 | 65.1, 62.7 | 79.0, 77.7 | on the schematic; the extracted core is not drawn yet |
-| sideband_mismatch (dBc, worst of 8 samples) | at least 26 | 14.0 | | | no |
-| narrow_suppression (dB) | at least 30 | 86.2 | 73.7 | 87.9 | yes |
-| spur_3fm (dBc) | at most -24 | -33.7, -33.4 | -32.6, -32.3 | -31.4, -31.1 | yes |
-| spur_3fm_narrow (dBc) | at most -24 | -32.9 | -31.3 | -31.4 | yes |
-| ripple_spurs (dBc, 20 mV at 812.5 kHz) | at most -30 | -46.3 | -43.5 | -47.4 | yes |
-| amplitude (mV peak differential) | at least 10 | 24.4, 24.2 | 13.6, 13.5 | 37.6, 37.3 | yes |
-| power (mW, VDDA, wide) | at most 1.0 at tt | 0.724 | 0.517 | 1.001 | yes (tt only) |
-| biquad_stability (deg, wide / narrow) | at least 30 | 38.4 / 38.8 | 38.1 / 38.8 | 38.7 / 38.8 | yes |
-| cmfb_stability (deg, worst loop, wide / narrow) | at least 45 | 56.5 / 60.2 | 56.5 / 59.0 | 56.3 / 60.3 | yes |
-| startup (tone periods, worst node, wide / narrow) | at most 2 | 1.21 / 0.14 | 1.78 / 0.23 | 1.59 / 0.14 | yes |
-| f0/fm (loops, wide / narrow; a budget, not a row) | 0.8 to 1.2 of nominal | 0.867 / 0.882 | 0.757 / 0.698 | 0.975 / 1.065 | narrow ss_cold at 0.79 of nominal |
-| sideband_stretch (dBc, stretch) | at least 40 at tt | 69.9, 70.5 | | | yes |
+| function_tt, function (tone_ok) | 1 | 1 | 1 | 1 | yes |
+| sideband_wide (dBc, extracted core) | at least 30 | 58.7 (58.7, 66.4) | 56.0 (59.5, 56.0) | 56.3 (56.3, 60.9) | yes |
+| sideband_mismatch (dBc, worst of 8 samples, extracted core) | at least 26 | 29.3 | | | yes |
+| narrow_suppression (dB, extracted core) | at least 30 | 61.0 | 59.5 | 62.7 | yes |
+| spur_3fm (dBc) | at most -24 | -33.7 | -32.4 | -33.8 | yes |
+| spur_3fm_narrow (dBc) | at most -24 | -32.4 | -31.2 | -33.0 | yes |
+| ripple_spurs (dBc, 20 mV at 812.5 kHz) | at most -30 | -35.6 | -30.7 | -39.6 | yes, 0.7 dB to spare at ss_cold |
+| amplitude (mV peak differential) | at least 10 | 22.3 | 12.9 | 34.3 | yes |
+| power (mW, VDDA, wide) | at most 1.0 at tt | 0.717 | 0.528 | 1.015 | yes (tt only) |
+| biquad_stability (deg, wide / narrow) | at least 30 | 38.2 / 38.8 | 37.8 / 38.9 | 38.6 / 38.8 | yes |
+| cmfb_stability (deg, worst loop, wide / narrow) | at least 45 | 48.5 / 48.2 | 55.9 / 48.1 | 47.0 / 48.1 | yes |
+| startup (tone periods, worst node, wide / narrow) | at most 2 | 1.87 / 0.27 | 1.85 / 0.30 | 1.92 / 0.25 | yes |
+| powerdown_hold (mV above VDDA, ENABLE low) | at most 400 | 311 | 273 | 349 | yes |
+| iq_phase_sigma_wide (deg, 8 samples, carrier static) | at most 1.0 | 0.74 | | | yes |
+| iq_gain_sigma_wide (%, 8 samples, carrier static) | at most 1.7 | 2.89 | | | no |
+| sideband_stretch (dBc, stretch) | at least 40 at tt | 58.7 | | | yes |
 | model_agreement, model_yield, logic rows | | | | | not built yet, see the pending list |
 
-The eight mismatch samples gave 23.2, 36.5, 18.7, 25.8, 23.1, 16.2, 14.0 and 23.8 dBc. The likely cause is in the
-note on the mismatch run in `doc/notes/`. The output spectrum of the typical run is plotted in
-`doc/spectrum_tx_wide.png`.
+Figures that no row holds, from the same runs:
+
+| Figure | tt | ss_cold | ff_hot | Budget |
+|---|---|---|---|---|
+| f0/fm (loops, wide / narrow, extracted core) | 0.822 / 0.839 | 0.735 / 0.669 | 0.896 / 1.003 | 0.8 to 1.2 of the nominal 0.875 |
+| floor_dbc (half-integer bins, worse symbol) | -57.0 | -49.5 | -63.8 | -65 or lower |
+| carrier_dbc (bin at fc, worse symbol) | -30.1 | -26.0 | -33.8 | datasheet figure |
+
+The eight mismatch samples read 39.1, 38.3, 41.4, 52.3, 29.3, 50.1, 40.7 and 39.7 dBc (worse symbol). The
+static-carrier baseband runs of the same draws gave I/Q gain errors from -2.2 to 7.1% and phase errors from -1.1 to
+1.1 deg at the Gm drains. The carrier bin of those draws reaches -6.3 dBc, which is not understood yet.
+
+The output spectrum of the tt run (both records) is plotted in `doc/spectrum_tx_wide.png`. The power-down
+excursion is a spike on DUMP at the first carrier edge; over the last 80 carrier periods before ENABLE, DUMP stays
+within 87 mV of VDDA and its mean within 0.2 mV (first cut: 2.07 V mean at VDDA = 1.8 V).
+
+The drawn core (`signoff/shaper.toml`) passes DRC in KLayout's and Magic's decks with no error, LVS matches, and its
+area is 72,231 um2. Its layout is plotted in `doc/shaper_layout.png`. The crossings and the start-up from a supply
+ramp are recorded in `doc/crossings.rst`; they ran on commit cb16c9f, before the last changes to the bias lines, the
+Gm tail and the layout, and one crossing (ff_cold, start-up 2.09 tone periods) missed.
 
 ## Pins
 
@@ -131,21 +152,17 @@ the pending list.
 
 ## Cost
 
-The first three figures are from the sign-off run that gave the results. The last is from `.ci/run` on a clean
-clone of the same sources, which ran the same checks in another order. Both ran on this 8-core machine with up to
-eight ngspice runs at a time.
-
 | Item | Budget | Measured |
 |---|---|---|
-| one tx_wide run at tt (5.65 us simulated) | 8 min of one core | 18.8 to 20.4 min of one core |
-| the spec check of `signoff run` (all benches, corners and mismatch samples) | | 60.6 min |
-| the whole `signoff run`, with the two planted faults (18.6 min) | 30 min on 8 cores | 79.2 min |
-| the whole `.ci/run` on a clean clone (spec 37.1 min, faults 12.9 min) | 30 min on 8 cores | 50.1 min |
+| tx_wide CPU per simulated microsecond against the first cut (3 us at tt, side by side, ngspice's own count) | 0.5 (aim 0.33) | 0.955 |
+| one tx_wide run (7.45 us, both symbols, extracted core) | 8 min of one core | 19 to 21 min of one core with eight runs side by side |
+| the whole `.ci/run` on a clean clone of commit 7e9f88f, 8 cores | 40 min | 37.7 min wall; 264.1 min of CPU (user 262.8, sys 1.3) |
+| the same on two cores (estimate, not measured) | 120 min | about 135 min: the CPU total over two cores, if each run costs what it did here |
 
-The whole-circuit transient is where the time goes. Seventeen tx_wide runs (three corners times two symbols, three
-ripple runs and eight mismatch samples) take about 5.5 core-hours, and the mixer fault adds two more. Each run
-takes about 270,000 time points, because the 40 ps carrier edges hold the step near 20 ps, and two thirds of its
-time is spent evaluating the models of about 360 transistors. The KLU solver is used. Device bypass and a looser
-relative tolerance were tried and rejected, because they lifted the numerical floor of the image bin to -47 and
--37 dBc (see the note on the tx_wide CPU time in `doc/notes/`). Fewer devices in the input buffers and capacitor
-banks, and shorter settling before READY, are the next places to look.
+The whole-circuit transient is where the time goes: 14 tx_wide runs (three corners, three ripple runs and eight
+mismatch samples) take about 250 of the 264 CPU minutes. A run takes about 356,000 time points, because ngspice
+restarts at a tenth of the step after each of the eight carrier-source breakpoints in every carrier period, and 83%
+of its time is spent evaluating the device models. The CPU of a run depends strongly on how many run beside it: the
+3 us comparison, with about ten simulations on the machine, took 6.3 minutes of CPU per simulated microsecond, and
+the CI runs, eight at a time, 2.7. The levers measured so far are in the note on the tx_wide CPU time in
+`doc/notes/`. The two-core case is therefore at risk, and it is in the pending list with the CPU target.
