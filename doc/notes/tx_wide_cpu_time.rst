@@ -25,6 +25,6 @@ The 64 fewer transistors saved only 4.5%. A third deck with the longest step rai
 
 Three more changes count against the budget. tx_wide now carries both symbols in one run of 12.1 tone periods (7.45 us), which replaces two runs of 9.2 periods. KLU is no longer used, because it found no operating point at ss_cold (about 6% slower, as measured on the first cut). The extracted core has its fingers merged into one device each with m and mult (layout/merge_fingers.py), because Magic writes every finger as its own transistor and the shaper would otherwise carry 464 transistors in place of 146.
 
-A reference run at reltol 1e-4, side by side with the default tolerance on the schematic at tt, printed the same figures to 0.12 dB (sideband 68.80 and 68.92 dBc before the swap, 45.49 and 45.49 dBc just after it) and the same half-integer floor (-62.83 dBc), so that floor is settling of the circuit and not numerical error. The three agreement draws were not run against the reference.
+A reference run at reltol 1e-4, side by side with the default tolerance on the schematic at tt, printed the same figures to 0.12 dB (sideband 68.80 and 68.92 dBc in the record before the swap, 45.49 and 45.49 dBc in a record that then started 0.05 tone periods after it) and the same half-integer floor (-62.83 dBc), so that floor is settling of the circuit and not numerical error. The three agreement draws were not run against the reference.
 
 The target of half the first cut's CPU per simulated microsecond is not met: the ratio is 0.955. The remaining levers are fewer transistors that run at the carrier step without taking part in the carrier path (the 86 of the input buffers, a quarter of the total), and a carrier source that ngspice can pass without cutting the step at each edge.

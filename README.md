@@ -63,8 +63,9 @@ static-carrier baseband runs of the same draws gave I/Q gain errors from -2.2 to
 1.1 deg at the Gm drains. The carrier bin of those draws reaches -6.3 dBc, which is not understood yet.
 
 The output spectrum of the tt run (both records) is plotted in `doc/spectrum_tx_wide.png`. The power-down
-excursion is a spike on DUMP at the first carrier edge; over the last 80 carrier periods before ENABLE, DUMP stays
-within 87 mV of VDDA and its mean within 0.2 mV (first cut: 2.07 V mean at VDDA = 1.8 V).
+excursion is a spike on DUMP at the first carrier edge. In powerdown runs of commit cb16c9f, with the same hold
+switches, DUMP stayed within 74 mV (tt) and 87 mV (ff_hot) of VDDA over the last 80 carrier periods before ENABLE,
+with its mean within 0.2 mV; the first cut pumped it to 2.07 V on average at VDDA = 1.8 V.
 
 The drawn core (`signoff/shaper.toml`) passes DRC in KLayout's and Magic's decks with no error, LVS matches, and its
 area is 72,231 um2. Its layout is plotted in `doc/shaper_layout.png`. The crossings and the start-up from a supply
