@@ -27,7 +27,16 @@ class Record:
         above = np.flatnonzero((values[:-1] < level) & (values[1:] >= level))
         if not above.size:
             raise MeasurementError(f"{name} never rises through {level:g}")
-        index = above[0]
+        return self._between(values, above[0], level)
+
+    def crossings(self, name, level, after):
+        """Every time from after on that the trace passes level either way, linearly interpolated."""
+        values = self.trace(name)
+        side = values > level
+        passes = np.flatnonzero((side[1:] != side[:-1]) & (self.time[1:] >= after))
+        return [self._between(values, index, level) for index in passes]
+
+    def _between(self, values, index, level):
         share = (level - values[index]) / (values[index + 1] - values[index])
         return float(self.time[index] + share * (self.time[index + 1] - self.time[index]))
 

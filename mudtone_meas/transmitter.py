@@ -122,16 +122,12 @@ def symbol_records(record, fm, periods=2, ready="v(ready)", swap="v(xdut.xbaseba
     ready_at = ready_time(record, ready)
     sel = record.trace(swap)
     level = (float(np.min(sel)) + float(np.max(sel))) / 2
-    after = record.time >= ready_at - 0.5 / fm
-    side = sel[after] > level
-    flips = np.flatnonzero(side[1:] != side[:-1])
-    if float(np.max(sel)) - float(np.min(sel)) < 0.5 or not flips.size:
+    flips = record.crossings(swap, level, ready_at - 0.5 / fm)
+    if float(np.max(sel)) - float(np.min(sel)) < 0.5 or not flips:
         raise MeasurementError(f"{swap} never swaps after READY")
-    if flips.size > 1:
-        raise MeasurementError(f"{swap} swaps {flips.size} times after READY, not once")
-    index = np.flatnonzero(after)[flips[0]]
-    share = (level - sel[index]) / (sel[index + 1] - sel[index])
-    swapped_at = float(record.time[index] + share * (record.time[index + 1] - record.time[index]))
+    if len(flips) > 1:
+        raise MeasurementError(f"{swap} swaps {len(flips)} times after READY, not once")
+    swapped_at = flips[0]
 
     first = swapped_at - (GUARD + periods) / fm
     if abs(first - ready_at) > START_TOLERANCE / fm:
