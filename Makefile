@@ -5,7 +5,7 @@ CORNER ?= tt
 KIT_CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps rtl kit gds extracted layout-plot tx plots crossings test signoff sim clean
+.PHONY: all deps rtl kit gds extracted layout-plot tx plots crossings test ctrl-bench ctrl-flow signoff sim clean
 
 all: rtl kit extracted
 
@@ -68,6 +68,14 @@ sim: rtl extracted
 
 test: deps rtl
 	$(PYTHON) -m pytest -q
+
+# the logic's self-checking testbench in Icarus, built from source
+ctrl-bench:
+	$(PYTHON) benches/ctrl/run.py
+
+# the logic through the stock OpenROAD flow on sky130hd into build/flow, timed at the slow and fast corners
+ctrl-flow:
+	$(PYTHON) flow/ctrl/run.py
 
 signoff: rtl extracted
 	$(SIGNOFF) run $(CONFIG)

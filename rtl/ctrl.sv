@@ -22,6 +22,7 @@ module ctrl (
   logic [1:0] periods;
   logic       resetn;
   logic       range_change;
+  logic       opening;
 
   // range synchroniser, never reset: it runs while enable is low, so range_q equals the pin at release
   always_ff @(posedge clk_bb) begin
@@ -29,8 +30,14 @@ module ctrl (
     range_last <= range_sync[1];
   end
 
-  assign range_q = range_sync[1];
-  assign range_change = range_sync[1] ^ range_last;
+  // range_q is a second stage beside range_sync[1] that loads only while the clamp stays closed across
+  // the edge, so a change seen while running drops run and ready before the banks and the bias move
+  always_ff @(posedge clk_bb)
+    if (clamp && !opening) range_q <= range_sync[0];
+
+  // restart while range_q lags the pin, and for one more edge after the pin moved
+  assign range_change = (range_sync[1] ^ range_q) | (range_sync[1] ^ range_last);
+  assign opening = resetn && !run && !range_change && periods == CLAMP_PERIODS - 2'd1;
 
   // reset synchroniser
   always_ff @(posedge clk_bb or negedge enable)

@@ -96,20 +96,32 @@ and common-mode loops settle. On the next rising edge the clamp opens and run ri
 capacitors store only the shaper's offset. READY rises three periods later, about six tone periods after ENABLE.
 DATA passes a two-flop synchroniser, and sel changes on a rising clk_bb edge. The swap moves the Gm coupling
 capacitors from one V2 node to the other, and the biquad rings down for about a tone period after it.
-The RANGE synchroniser is never reset and runs while ENABLE is low, so the range at release is the pin's. A later
-change of range restarts the sequence and drops READY.
+The RANGE synchroniser is never reset and runs while ENABLE is low. range_q, which sets the capacitor banks and the bias
+scaling, is a second synchroniser stage that loads only while the clamp stays closed across a clk_bb edge, so it equals
+the pin at release once the pin has been steady for two edges. A later change of range first drops run and READY and
+closes the clamp, range_q follows on the next edge, and the sequence restarts from there.
 
 | Output | Meaning |
 |---|---|
 | sel | 1 crosses the Q pair (DATA = 1, fc + fm) |
 | clamp | 1 holds the Gm gates at VBGM; high in every state but running |
 | run | 1 lets the square-wave steer drive the biquads |
-| range_q | synchronised RANGE, to the capacitor banks and the bias scaling |
+| range_q | synchronised RANGE, held while running, to the capacitor banks and the bias scaling |
 | ready | 1 once the output has settled |
 
 In the transistor decks the logic runs in Icarus through ngspice's d_cosim (`spice/ctrl_logic.spice`), and its
 outputs reach the switches through the inbuf gate drivers. The input bridges switch at VDDD/2 with no unknown band,
 because an input passing through x is two rising edges in Verilog.
+
+The logic has its own testbench in Icarus (`benches/ctrl/`). A cycle model of the sequence checks every output after
+every clk_bb edge and every fall of ENABLE, through directed sequences (release, DATA changes, range changes in each
+state, ENABLE dropped in each state) and 40,000 cycles of fixed-seed random stimulus, and flags any change of range_q
+while run or READY is high. Unknown outputs are counted from the third clk_bb edge with ENABLE low onwards.
+`flow/ctrl/` takes the logic through the stock OpenROAD flow on sky130hd and times the routed layout one corner at a
+time with its extracted parasitics and 5% derates: ss at 1.60 V and 100 C with the maximum RC, and ff at 1.95 V and
+-40 C with the minimum RC. DATA, RANGE and ENABLE are asynchronous, so only a 20 ns bound on their way to the first
+synchroniser stage is timed, and that bound sets the setup slack. The flow's own `make lvs` is not run, because it
+fails as installed.
 
 ## Use
 
@@ -123,6 +135,8 @@ klayout) are installed by the Makefile.
 | `make tx` | Simulates the whole modulator at the typical corner, both symbols in one run, with and without supply ripple, prints every figure and plots the output spectrum to `build/plots/`. Two transients side by side, 10 to 20 minutes |
 | `make plots` | Copies the last `make tx` spectrum into `doc/` |
 | `make test` | Builds the logic and runs the measurement code's tests (pytest) |
+| `make ctrl-bench` | Builds the logic with its testbench in Icarus and prints the failed checks and unknown outputs. Seconds |
+| `make ctrl-flow` | Takes the logic through the OpenROAD flow into `build/flow/`, times it at the slow and fast corners and counts routing DRC and antenna violations. About a minute |
 | `make sim BENCH=loops CORNER=ss_cold` | One bench at one corner |
 | `make signoff` | The whole sign-off of the models configuration |
 | `make kit` | Writes `build/kit.spice` for the block testbenches in `benches/blocks`, which run under plain ngspice |
@@ -144,8 +158,9 @@ the pending list.
 |---|---|
 | `spice/` | one subcircuit a file: bias, inbuf, shaper (two shaper_path instances, with ota_fc and capbank), mux, coupler, gm, mixer, summer, and the levels above them (`mudtone_baseband`, `mudtone_tx`, the logic's bridges in `ctrl_logic`) |
 | `rtl/` | `ctrl.sv`, the reset, clamp and run sequence, READY and the DATA and RANGE synchronisers |
+| `flow/` | the logic's OpenROAD configuration, constraints, post-tree repair and timing script (`flow/ctrl/`) |
 | `layout/` | the shaper core's klayout.db script, its plot, the finger merge of the extracted netlist and the extraction configuration |
-| `benches/` | the sign-off decks (tx_wide, shaper_narrow, loops, startup, powerdown) and their shared pin drivers; `blocks/` holds the block testbenches, `crossings/` the configuration and script of the crossing runs, `startup_ramp.sp` the supply-ramp start-up |
+| `benches/` | the sign-off decks (tx_wide, shaper_narrow, loops, startup, powerdown) and their shared pin drivers; `blocks/` holds the block testbenches, `crossings/` the configuration and script of the crossing runs, `startup_ramp.sp` the supply-ramp start-up, `ctrl/` the logic testbench |
 | `mudtone_meas/` | coherent-record measurement code (sideband, floor, carrier, spurs, ripple, I/Q gain and phase, image rejection) |
 | `tests/` | the measurement tests, and `faults/` with the planted faults |
 | `signoff/` | the two configurations, the locked limits and the pending list |
