@@ -48,9 +48,23 @@ DATA = 1 follow in brackets.
 | iq_phase_sigma_wide (deg, 8 samples, carrier static) | at most 1.0 | 0.74 | | | yes |
 | iq_gain_sigma_wide (%, 8 samples, carrier static) | at most 1.7 | 2.89 | | | no |
 | sideband_stretch (dBc, stretch) | at least 40 at tt | 58.7 | | | yes |
-| model_agreement, model_yield, logic rows | | | | | not built yet, see the pending list |
+| model_agreement, model_yield | | | | | not built yet, see the pending list |
 
-Figures that no row holds, from the same runs:
+The logic's rows come from `signoff sim` runs of ctrl_bench and ctrl_flow on commit 4a160a2, not from the CI run
+above. The flow times the routed logic at its own slow and fast corners, and each row takes the worse of the two.
+
+| Row | Limit | Figure | Slow | Fast | Met |
+|---|---|---|---|---|---|
+| ctrl_bench (failed checks) | 0 | 0 | | | yes |
+| ctrl_reset (unknown outputs) | 0 | 0 | | | yes |
+| ctrl_setup_slack (ns) | at least 0 | 14.39 | 14.39 | 14.81 | yes |
+| ctrl_hold_slack (ns) | at least 0 | 0.154 | 0.614 | 0.154 | yes |
+| ctrl_route_violations (routing DRC and antenna) | 0 | 0 | | | yes |
+
+With the planted fault that inverts the data bit into sel, the same bench reads 34,868 failed checks. The startup
+run at tt on the same logic reads 1.87 tone periods (wide) and 0.27 (narrow), as before the change of range_q.
+
+Figures that no row holds, from the CI run of 7e9f88f:
 
 | Figure | tt | ss_cold | ff_hot | Budget |
 |---|---|---|---|---|
