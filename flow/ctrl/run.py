@@ -56,6 +56,24 @@ def route_drc():
     return count
 
 
+def layout_drc():
+    # the kit's own deck on the final GDS, which also sees the cells' layers that the router does not
+    deck = PDK_ROOT / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+    report = WORK / "drc" / "ctrl.lyrdb"
+    log = WORK / "drc" / "klayout.log"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    command = ["klayout", "-b", "-r", str(deck), "-rd", f"input={RESULTS / '6_final.gds'}", "-rd", "top_cell=ctrl",
+               "-rd", f"report={report}", "-rd", "feol=true", "-rd", "beol=true", "-rd", "thr=1"]
+    with log.open("w") as stream:
+        status = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT).returncode
+    if status != 0 or not report.exists():
+        stop(f"KLayout DRC of the final GDS failed with exit code {status}", log)
+    text = report.read_text()
+    if "<items>" not in text and "<items/>" not in text:
+        stop(f"no item list in {report}")
+    return text.count("<item>")
+
+
 def time_corner(corner, flow_home):
     library, rules = CORNERS[corner]
     out = WORK / "timing"
@@ -102,14 +120,15 @@ def main():
 
     run_flow(flow_home)
     drc = route_drc()
+    layout = layout_drc()
     results = {corner: time_corner(corner, flow_home) for corner in CORNERS}
 
     for corner, (setup, hold, antenna) in results.items():
         print(f"{corner}: setup slack {setup:.3f} ns, hold slack {hold:.3f} ns, antenna nets {antenna}")
-    print(f"detailed-route DRC errors {drc}")
+    print(f"detailed-route DRC errors {drc}, KLayout DRC items on the final GDS {layout}")
     print(f"setup_slack_ns = {min(result[0] for result in results.values()):.4f}")
     print(f"hold_slack_ns = {min(result[1] for result in results.values()):.4f}")
-    print(f"violations = {drc + max(result[2] for result in results.values())}")
+    print(f"violations = {drc + layout + max(result[2] for result in results.values())}")
 
 
 if __name__ == "__main__":

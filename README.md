@@ -59,7 +59,7 @@ above. The flow times the routed logic at its own slow and fast corners, and eac
 | ctrl_reset (unknown outputs) | 0 | 0 | | | yes |
 | ctrl_setup_slack (ns) | at least 0 | 14.39 | 14.39 | 14.81 | yes |
 | ctrl_hold_slack (ns) | at least 0 | 0.154 | 0.614 | 0.154 | yes |
-| ctrl_route_violations (routing DRC and antenna) | 0 | 0 | | | yes |
+| ctrl_route_violations (routing DRC, KLayout DRC of the final GDS and antenna) | 0 | 0 | | | yes |
 
 With the planted fault that inverts the data bit into sel, the same bench reads 34,868 failed checks. The startup
 run at tt on the same logic reads 1.87 tone periods (wide) and 0.27 (narrow), as before the change of range_q.
@@ -150,7 +150,7 @@ klayout) are installed by the Makefile.
 | `make plots` | Copies the last `make tx` spectrum into `doc/` |
 | `make test` | Builds the logic and runs the measurement code's tests (pytest) |
 | `make ctrl-bench` | Builds the logic with its testbench in Icarus and prints the failed checks and unknown outputs. Seconds |
-| `make ctrl-flow` | Takes the logic through the OpenROAD flow into `build/flow/`, times it at the slow and fast corners and counts routing DRC and antenna violations. About a minute |
+| `make ctrl-flow` | Takes the logic through the OpenROAD flow into `build/flow/`, times it at the slow and fast corners and counts routing DRC, KLayout DRC and antenna violations. About a minute |
 | `make sim BENCH=loops CORNER=ss_cold` | One bench at one corner |
 | `make signoff` | The whole sign-off of the models configuration |
 | `make kit` | Writes `build/kit.spice` for the block testbenches in `benches/blocks`, which run under plain ngspice |
