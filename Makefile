@@ -5,9 +5,9 @@ CORNER ?= tt
 KIT_CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps rtl kit gds extracted layout-plot tx plots crossings test signoff sim clean
+.PHONY: all deps rtl kit model gds extracted layout-plot tx plots crossings record test signoff sim clean
 
-all: rtl kit extracted
+all: rtl kit model extracted
 
 deps: build/deps.stamp
 
@@ -21,6 +21,13 @@ rtl: build/ctrl.vvp
 build/ctrl.vvp: rtl/ctrl.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# behavioural model, loaded by the model benches with pre_osdi
+model: build/model/mudtone.osdi
+
+build/model/mudtone.osdi: model/mudtone.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # kit models for the block testbenches, which run under plain ngspice
 kit: build/kit.spice
@@ -62,14 +69,19 @@ plots: build/plots/spectrum_tx_wide.png
 crossings: deps rtl extracted
 	$(PYTHON) benches/crossings/run.py --out build/crossings
 
+# 256 pseudo-random symbols through the model in both ranges, outside CI; about 15 minutes of CPU
+# on two cores, runs in build/record, plot in doc/model_record.png
+record: deps rtl model extracted
+	$(PYTHON) -m mudtone_model record --out build/record --plot doc/model_record.png
+
 # one bench at one corner: make sim BENCH=loops CORNER=ss_cold
-sim: rtl extracted
+sim: rtl model extracted
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)
 
 test: deps rtl
 	$(PYTHON) -m pytest -q
 
-signoff: rtl extracted
+signoff: rtl model extracted
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -1,0 +1,1 @@
+"""Behavioural model of mudtone: fit, agreement, yield draws and data records."""

@@ -1,0 +1,33 @@
+import pytest
+
+from mudtone_model import deck
+
+
+def test_assemble_drops_netlist_cells_and_keeps_the_rest(tmp_path):
+    (tmp_path / "leaf.spice").write_text(".subckt leaf a b\nr1 a b 1k\n.ends leaf\n")
+    (tmp_path / "top.spice").write_text(".subckt top a\nxleaf a 0 leaf\n.model cosim d_cosim sim_args=[\"$ROOT/x.vvp\"]\n.ends top\n")
+    (tmp_path / "bench.sp").write_text("title line\n.include leaf.spice\n.include top.spice\n.param vdd=1.8\nxtop n top\n.end\n")
+    (tmp_path / "header.spice").write_text("* tt\n.option seed=3\n.param vdd=1.62\n")
+    (tmp_path / "cells.spice").write_text(".subckt leaf a b\nr1 a b 2k\n.ends leaf\n")
+    text = deck.assemble(tmp_path / "bench.sp", tmp_path / "header.spice", tmp_path / "cells.spice",
+                         {"range": 1}, root=tmp_path)
+    lines = text.splitlines()
+    assert lines[0] == "title line"
+    assert "r1 a b 1k" not in text
+    assert ".subckt top a" in lines
+    assert f'sim_args=["{tmp_path}/x.vvp"]' in text
+    assert lines.index(".param vdd=1.62") > lines.index(".param vdd=1.8")
+    assert lines[-2:] == [".param range=1", ".end"]
+    assert [line for line in lines if line.strip() == ".end"] == [".end"]
+
+
+def test_missing_include_fails(tmp_path):
+    (tmp_path / "bench.sp").write_text("title\n.include nothing.spice\n.end\n")
+    with pytest.raises(deck.RunError):
+        deck.assemble(tmp_path / "bench.sp")
+
+
+def test_failed_simulation_raises(tmp_path):
+    run = deck.start(tmp_path / "run", "broken deck\nr1 a 0 1k\nq1 a b c nomodel\n.tran 1n 10n\n.end\n")
+    with pytest.raises(deck.RunError):
+        run.wait()
