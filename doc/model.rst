@@ -110,4 +110,92 @@ For each path, the complex drain current at fm, 3fm and 5fm of the straight reco
 
 The crossed state has its own PMOS switches, so it is not assumed equal to the straight one. Its Q/I ratio against the straight state's gives ``crossed_gain`` and ``crossed_delay``. Q is compared with I of its own record, because both paths move together by about 0.1 degrees between the two records, which changes no sideband. In the first draw at tt the crossed state was 0.25% higher in gain than the straight state, which moved the baseband image rejection from 39.6 dB (straight) to 39.1 dB (crossed). No second baseband run is needed for it, because the one run holds both states.
 
-The wide range is the only one that ``model_agreement`` fits. The narrow range is fitted the same way from ``baseband_fit.sp`` at range 0 by the data record.
+The wide range is the only one that ``model_agreement`` fits. The data record fits the narrow range the same way from ``baseband_fit.sp`` at range 0.
+
+Agreement
+---------
+
+``model_agreement`` is a command bench (``python3 -m mudtone_model agreement``). For each fixed-seed draw it runs ``baseband_fit.sp`` and the whole-circuit ``tx_wide`` deck, unchanged, side by side on the draw's header and netlist (extracted core). When the fit is done, the model runs on the same pin drivers (``benches/model/model_tx.sp``), with the logic on the BBI pin giving READY and ``SEL``. Both records are measured by the same ``mudtone_meas`` code, and ``sideband_error_db`` is the worse symbol's difference of unwanted sideband between the model and the transistors. The bench exits non-zero when a simulation, the fit or a measurement fails.
+
+Run with ``signoff sim signoff/mudtone.toml model_agreement --corner tt --samples 3 --out build/sim/model_agreement`` on commit b837e79, the first attempt met the row, so no term was added:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draw
+     - Transistor, 0 / 1 (dBc)
+     - Model, 0 / 1 (dBc)
+     - Error (dB)
+     - Floor (dBc)
+   * - 1
+     - 39.50 / 39.15
+     - 39.65 / 39.05
+     - 0.15
+     - -56.7
+   * - 2
+     - 40.17 / 38.26
+     - 40.38 / 38.89
+     - 0.63
+     - -53.4
+   * - 3
+     - 42.80 / 41.37
+     - 42.54 / 41.01
+     - 0.36
+     - -55.6
+
+The model's own floor reads -124 dBc. Each draw took 0.9 CPU-minutes for the baseband fit, 36.8 to 39.9 for ``tx_wide`` and 0.1 for the model, three draws side by side on a shared machine, so one draw takes about 41 minutes of wall time. The model reads a wanted tone within 0.6 mV of the transistors (20.8 to 23.5 mV against 21.3 to 23.9 mV). It does not reproduce the carrier leak: the transistors read -21.9 to -6.3 dBc at fc, the model -32.9 to -21.0 dBc from the static offsets alone, in line with the carrier leak arising only with the carrier running.
+
+Yield
+-----
+
+``model_yield`` (``python3 -m mudtone_model yield``) runs ``baseband_fit.sp`` at range 1 for seeds 1 to 8 with mismatch on, three at a time, about 5.5 CPU-minutes in all. Eight draws match the wide-range I/Q spread rows and keep the bench near two minutes. The straight record of each draw gives its Q/I gain and phase error, and the crossed record the crossed state's mean offset. The median fit of the eight draws is the nominal model. From it, 1,000 draws (seed 20240) of the Q path's gm and f0 are made so that the model's gain and phase error at fm follow normal distributions with the measured means and spreads. Each draw's sideband is the image-rejection equation of the worse multiplexer state, and every draw is written to ``yield_draws.csv`` (``gain_error_pct``, ``phase_error_deg``, ``sideband_dbc``) in the run folder.
+
+Run with ``signoff sim signoff/mudtone.toml model_yield --corner tt --out build/sim/model_yield`` on commit b837e79:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ``yield_pct`` (30 dBc or better)
+     - 96.2%
+   * - Q/I gain error, mean and spread
+     - 0.63%, 2.91%
+   * - Phase error, mean and spread
+     - -0.08 deg, 0.75 deg
+   * - Worst draw
+     - 25.9 dBc (10.7%, -0.53 deg)
+   * - Median draw
+     - 38.0 dBc
+   * - Worst transistor draw (baseband image rejection)
+     - 28.9 dB
+
+The stretch target of 99% is not met. The gain spread sets the yield.
+
+Data record
+-----------
+
+``make record`` runs 256 pseudo-random symbols (seed 1625) through the model in both ranges, outside CI. Each range is first fitted from its own ``baseband_fit.sp`` run at tt without mismatch on the extracted core, then ``benches/model/model_record.sp`` sends the bits through the logic (``build/ctrl.vvp``) to ``SEL``. A wide-range symbol lasts two tone periods and a narrow-range symbol one, the shortest that the DATA synchroniser passes. The step is 1/32 of a carrier period in the wide range and 1/16 in the narrow range, where the record spans 3.3 ms. A symbol is right when its strongest bin from fc - 4fm to fc + 4fm is the wanted sideband and ``SEL`` matches its bit. The plot (``doc/model_record.png``) shows the output's instantaneous frequency over the first 24 symbols of each range, against the bits.
+
+Run with ``make record`` on commit b837e79:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Symbols right
+     - Worst sideband (dBc)
+     - Median sideband (dBc)
+     - CPU (min)
+   * - wide
+     - 256 of 256
+     - 59.9
+     - 65.1
+     - 0.8 fit, 2.6 record
+   * - narrow
+     - 256 of 256
+     - 34.9
+     - 44.8
+     - 0.7 fit, 13.0 record
+
+The narrow-range sidebands carry the error of the 1/16 step, which was 0.5 dB on the wide-range check, and its narrow symbols spread more than the wide ones. That spread was not traced further.

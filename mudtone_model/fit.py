@@ -15,6 +15,7 @@ HALF_EDGE = 0.625e-9
 ORDERS = (1, 3, 5)
 SAMPLES = 512
 STEP = 25e-3
+FUNDAMENTAL_TOLERANCE = 1e-3
 CURRENTS = ("i(vsip)", "i(vsin)", "i(vsqp)", "i(vsqn)")
 OUTPUTS = ("v(outp_i)", "v(outn_i)", "v(outp_q)", "v(outn_q)")
 
@@ -102,7 +103,7 @@ def drain_harmonics(f0, q, tau, gm, cubic, fm, rising, orders=ORDERS):
     return {order: bins[order] for order in orders}, gate
 
 
-def fit_path(measured, fm, rising, start=None):
+def fit_path(measured, fm, rising):
     """Least squares over f0, q, tau, gm and the cubic term. The fundamental is weighted a hundred
     times the harmonics, each relative to its own size, because the sideband depends on it alone."""
     weights = {1: 100.0, 3: 1.0, 5: 1.0}
@@ -119,7 +120,7 @@ def fit_path(measured, fm, rising, start=None):
     best = None
     scale = abs(measured[1]) / (STEP * 4 / np.pi)
     for sign in (1, -1):
-        guess = start or [1.0, 1.5, 0.005, sign * scale, 0.0]
+        guess = [1.0, 1.5, 0.005, sign * scale, 0.0]
         solution = least_squares(residuals, guess, bounds=([0.3, 0.2, 0.0, -np.inf, -1e3], [3.0, 20.0, 0.2, np.inf, 1e3]),
                                  x_scale=[0.1, 0.1, 0.01, scale, 10.0])
         if best is None or solution.cost < best.cost:
@@ -127,6 +128,8 @@ def fit_path(measured, fm, rising, start=None):
     f0, q, tau, gm, cubic = best.x
     model, gate = drain_harmonics(f0 * fm, q, tau / fm, gm, cubic, fm, rising)
     residual = {order: float(abs(model[order] - measured[order]) / abs(measured[order])) for order in ORDERS}
+    if residual[1] > FUNDAMENTAL_TOLERANCE:
+        raise MeasurementError(f"the fit misses the fundamental by {residual[1]:.2e} of its size")
     return PathFit(f0 * fm, q, tau / fm, gm, cubic, residual=residual), gate
 
 
