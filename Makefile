@@ -5,7 +5,7 @@ CORNER ?= tt
 KIT_CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps rtl kit gds extracted layout-plot tx plots crossings test signoff sim clean
+.PHONY: all deps rtl kit gds extracted layout-plot tx plots datasheet-plots crossings test signoff sim clean
 
 all: rtl kit extracted
 
@@ -57,6 +57,16 @@ tx: deps rtl extracted
 # refreshes the datasheet's copy of the plots from the last make tx
 plots: build/plots/spectrum_tx_wide.png
 	cp build/plots/spectrum_tx_wide.png doc/spectrum_tx_wide.png
+
+# datasheet plots from a whole sign-off run, or from several signoff sim folders:
+# make datasheet-plots RUN="build/sim/tx_wide_tt build/sim/tx_wide_ss_cold" CORNERS="tt ss_cold" PLOTS="spectrum sideband"
+RUN ?= build/signoff/mudtone
+CORNERS ?= tt ss_cold ff_hot
+PLOTS ?= spectrum sideband mismatch layout
+COMMIT ?= $(shell git rev-parse --short HEAD)
+
+datasheet-plots: deps
+	$(PYTHON) -m mudtone_meas.datasheet $(RUN) --commit $(COMMIT) --corners $(CORNERS) --plots $(PLOTS) --out doc
 
 # crossings and the supply-ramp start-up, outside CI; rewrites doc/crossings.rst (several hours of CPU)
 crossings: deps rtl extracted

@@ -13,19 +13,22 @@ LAYER_PROPERTIES = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky13
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
 
 
-def main(width=1600, height=1200):
+def main(width=1600, height=1200, gds=GDS, png=PNG):
+    gds, png = pathlib.Path(gds).resolve(), pathlib.Path(png).resolve()
+    if not gds.is_file():
+        sys.exit(f"plot_shaper: no layout at {gds}")
     view = lay.LayoutView()
-    view.load_layout(str(GDS), True)
+    view.load_layout(str(gds), True)
     view.load_layer_props(str(LAYER_PROPERTIES))
     for node in view.each_layer():
         info = node.source_layer, node.source_datatype
         node.visible = info in SHOWN
     view.max_hier()
     view.zoom_fit()
-    PNG.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(PNG), width, height)
-    print(f"{PNG.relative_to(ROOT)}: {PNG.stat().st_size // 1024} kB")
+    png.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(png), width, height)
+    print(f"{png}: {png.stat().st_size // 1024} kB")
 
 
 if __name__ == "__main__":
-    main(*[int(value) for value in sys.argv[1:3]])
+    main(*[int(value) for value in sys.argv[1:3]], *sys.argv[3:5])

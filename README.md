@@ -28,7 +28,8 @@ fingers merged, `build/merged/shaper.spice`) and every other block is a schemati
 logic in Icarus. No figure comes from the behavioural model, which is not built yet. The corners are tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Where a row
 names both symbols, tx_wide carries them in one run and the row takes the worse; the figures for DATA = 0 and
-DATA = 1 follow in brackets.
+DATA = 1 follow in brackets. The datasheet (`doc/datasheet.rst`) holds the same table with the source and run of
+every figure, the crossings, the plots at each corner and the known limits.
 
 | Row | Limit | tt | ss_cold | ff_hot | Met |
 |---|---|---|---|---|---|
@@ -48,7 +49,7 @@ DATA = 1 follow in brackets.
 | iq_phase_sigma_wide (deg, 8 samples, carrier static) | at most 1.0 | 0.74 | | | yes |
 | iq_gain_sigma_wide (%, 8 samples, carrier static) | at most 1.7 | 2.89 | | | no |
 | sideband_stretch (dBc, stretch) | at least 40 at tt | 58.7 | | | yes |
-| model_agreement, model_yield, logic rows | | | | | not built yet, see the pending list |
+| model_agreement, model_yield, model data record, ctrl_bench, ctrl_reset, setup and hold slack, route violations | | not yet run | | | not built yet, see the pending list |
 
 Figures that no row holds, from the same runs:
 
@@ -122,6 +123,7 @@ klayout) are installed by the Makefile.
 | `make extracted` | Draws the shaper core (`build/gds/shaper.gds`), extracts it with Magic and merges its fingers into `build/merged/shaper.spice`, the netlist that every bench simulates. Seconds |
 | `make tx` | Simulates the whole modulator at the typical corner, both symbols in one run, with and without supply ripple, prints every figure and plots the output spectrum to `build/plots/`. Two transients side by side, 10 to 20 minutes |
 | `make plots` | Copies the last `make tx` spectrum into `doc/` |
+| `make datasheet-plots RUN=build/signoff/mudtone` | Draws the datasheet's plots into `doc/` (spectrum and sideband at each corner, mismatch draws against the model, layout) from the folder of a whole `signoff run`. RUN may instead name several `signoff sim --out` folders, with CORNERS and PLOTS limited to what they hold, and COMMIT names the commit that the runs simulated. Fails when a run, figure or the model's draws are missing. Seconds |
 | `make test` | Builds the logic and runs the measurement code's tests (pytest) |
 | `make sim BENCH=loops CORNER=ss_cold` | One bench at one corner |
 | `make signoff` | The whole sign-off of the models configuration |
@@ -149,7 +151,7 @@ the pending list.
 | `mudtone_meas/` | coherent-record measurement code (sideband, floor, carrier, spurs, ripple, I/Q gain and phase, image rejection) |
 | `tests/` | the measurement tests, and `faults/` with the planted faults |
 | `signoff/` | the two configurations, the locked limits and the pending list |
-| `doc/` | the design review table, the crossing results, the model's description, the layout plot and one note for each design failure met |
+| `doc/` | the datasheet, the design review table, the crossing results, the model's description, the plots and one note for each design failure met |
 
 ## Cost
 
@@ -158,7 +160,7 @@ the pending list.
 | tx_wide CPU per simulated microsecond against the first cut (3 us at tt, side by side, ngspice's own count) | 0.5 (aim 0.33) | 0.955 |
 | one tx_wide run (7.45 us, both symbols, extracted core) | 8 min of one core | 19 to 21 min of one core with eight runs side by side |
 | the whole `.ci/run` on a clean clone of commit 7e9f88f, 8 cores | 40 min | 37.7 min wall; 264.1 min of CPU (user 262.8, sys 1.3) |
-| the same on two cores (estimate, not measured) | 120 min | about 135 min: the CPU total over two cores, if each run costs what it did here |
+| the same on two cores (estimate, not measured) | 120 min | about 132 min: the CPU total over two cores, if each run costs what it did here |
 
 The whole-circuit transient is where the time goes: 14 tx_wide runs (three corners, three ripple runs and eight
 mismatch samples) take about 250 of the 264 CPU minutes. A run takes about 356,000 time points, because ngspice
