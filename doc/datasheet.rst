@@ -439,7 +439,7 @@ Plots
 It also takes several ``signoff sim --out`` folders in RUN, together with CORNERS and PLOTS for the corners and
 plots that they hold, and COMMIT for the commit that the runs simulated. The spectrum, sideband and layout plots
 below were drawn from ``signoff sim`` runs of tx_wide at tt, ss_cold and ff_hot on commit 2ae60cf, without
-mismatch samples.
+mismatch samples, which printed the same figures as the CI run in the results table.
 
 .. figure:: spectrum_corners.png
 

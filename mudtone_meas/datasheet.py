@@ -98,9 +98,12 @@ class Runs:
 
 def yield_draws(runs):
     """Gain error, phase error and sideband of every model draw, one row a draw."""
-    path = runs.point("model_yield", "tt") / YIELD_CSV
-    if not path.is_file():
-        raise MeasurementError(f"no model draws at {path}; the model_yield bench writes them")
+    found = [folder / "spec/model_yield/tt" / YIELD_CSV for folder in runs.folders]
+    found = [path for path in found if path.is_file()]
+    if len(found) != 1:
+        raise MeasurementError(f"{len(found)} files of model draws (spec/model_yield/tt/{YIELD_CSV}, written by "
+                               f"the model_yield bench) in {runs.where()}, not one")
+    path = found[0]
     with open(path, newline="") as stream:
         reader = csv.DictReader(stream)
         missing = [name for name in YIELD_COLUMNS if name not in (reader.fieldnames or [])]
@@ -160,7 +163,7 @@ def plot_spectrum(runs, corners, commit, path):
         axis.set_xlabel("offset from fc (fm)")
         axis.grid(alpha=0.3)
     axes[0][0].set_ylabel("dBc (wanted tone of each symbol)")
-    axes[0][0].legend(loc="lower left", fontsize=8)
+    axes[0][0].legend(loc="upper left", fontsize=8)
     figure.suptitle(f"tx_wide output spectrum without ripple, run on commit {commit}")
     save(figure, path)
 

@@ -92,7 +92,7 @@ def test_missing_sample_fails(tmp_path):
 def test_missing_model_draws_fail(tmp_path):
     root = whole_run(tmp_path)
     (root / "spec/model_yield/tt/yield_draws.csv").unlink()
-    with pytest.raises(MeasurementError, match="no model draws"):
+    with pytest.raises(MeasurementError, match="0 files of model draws"):
         yield_draws(Runs([root]))
     assert main([str(root), "--commit", "0000000", "--plots", "mismatch", "--out", str(tmp_path / "png")]) == 1
     assert not (tmp_path / "png/mismatch_draws.png").exists()
@@ -125,3 +125,10 @@ def test_bars_and_histogram_drawn_from_whole_run(tmp_path):
     assert main([str(root), "--commit", "0000000", "--plots", "sideband", "mismatch", "--out", str(tmp_path / "png")]) == 0
     assert (tmp_path / "png/sideband_corners.png").stat().st_size > 0
     assert (tmp_path / "png/mismatch_draws.png").stat().st_size > 0
+
+
+def test_missing_raw_file_fails(tmp_path):
+    root = whole_run(tmp_path)
+    with pytest.raises(MeasurementError, match="no raw file"):
+        Runs([root]).raw("tx_wide", "tt")
+    assert main([str(root), "--commit", "0000000", "--plots", "spectrum", "--out", str(tmp_path / "png")]) == 1
