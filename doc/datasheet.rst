@@ -154,8 +154,11 @@ capacitors store only the shaper's offset. READY rises three periods later, abou
 DATA passes a two-flop synchroniser, and sel changes on a rising clk_bb edge. The swap moves the Gm coupling
 capacitors from one V2 node to the other, and the biquad rings down for about a tone period after it.
 
-The RANGE synchroniser is never reset and runs while ENABLE is low, so the range at release is the pin's. A later
-change of range restarts the sequence and drops READY.
+The RANGE synchroniser is never reset and runs while ENABLE is low. range_q, which sets the capacitor banks and the
+bias scaling, is a second synchroniser stage that loads only while the clamp stays closed across a clk_bb edge, so
+it equals the pin at release once the pin has been steady for two edges. A later change of range first drops run
+and READY and closes the clamp, range_q follows on the next edge, and the sequence restarts from there. The banks
+and the bias therefore never move while run or READY is high.
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +173,7 @@ change of range restarts the sequence and drops READY.
    * - run
      - 1 lets the square-wave steer drive the biquads
    * - range_q
-     - synchronised RANGE, to the capacitor banks and the bias scaling
+     - synchronised RANGE, held while running, to the capacitor banks and the bias scaling
    * - ready
      - 1 once the output has settled
 
@@ -582,8 +585,6 @@ These items of the specification and the plan are open. Each stands in the pendi
 - The phase margins come from schematic copies of the shaper path, and only f0 from the extracted core.
 - Start-up misses 2 tone periods at the ff_cold crossing (2.09) and after a supply ramp (2.31), and the crossings
   have not been run on the current netlist.
-- range_q comes straight from the RANGE synchroniser. It must become a register that loads only while clamp is
-  high, so that a range change restarts the sequence before the capacitor banks and the bias move.
 - tx_wide takes 0.955 of the first cut's CPU per simulated microsecond against the 0.5 target. On two cores the
   CI run would take about 132 minutes against 120. This has not been measured on two cores.
 - The behavioural model, its agreement and yield benches, the data record, the logic's bench and reset test, its
