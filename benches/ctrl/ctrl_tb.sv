@@ -263,25 +263,21 @@ module ctrl_tb;
     end
   endtask
 
-  // range moves on the edge that would open the clamp
+  // range moves on the edge that would open the clamp, then one edge earlier in the clamp
   task automatic range_at_opening_test();
-    drop_enable();
-    to_edge(3);
-    enable = 1'b1;
-    to_edge(2);
-    range_pin = ~range_pin;
-    to_edge(12);
-    expect_now("ready after a range change at the opening", ready, 1'b1);
-    expect_now("range_q after a range change at the opening", range_q, range_pin);
+    range_after_release(2, "at the opening");
+    range_after_release(1, "in the clamp");
+  endtask
 
+  task automatic range_after_release(int edges, string where);
     drop_enable();
     to_edge(3);
     enable = 1'b1;
-    to_edge(1);
+    to_edge(edges);
     range_pin = ~range_pin;
     to_edge(12);
-    expect_now("ready after a range change in the clamp", ready, 1'b1);
-    expect_now("range_q after a range change in the clamp", range_q, range_pin);
+    expect_now({"ready after a range change ", where}, ready, 1'b1);
+    expect_now({"range_q after a range change ", where}, range_q, range_pin);
   endtask
 
   // range pulse of one period while settled
