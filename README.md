@@ -187,12 +187,13 @@ the pending list.
 | Item | Budget | Measured |
 |---|---|---|
 | tx_wide CPU per simulated microsecond against the first cut (3 us at tt, side by side, ngspice's own count) | 0.5 (aim 0.33) | 0.955 |
-| one tx_wide run (7.45 us, both symbols, extracted core) | 8 min of one core | 19 to 21 min of one core with eight runs side by side |
-| the whole `.ci/run` on a clean clone of commit 7e9f88f, 8 cores | 40 min | 37.7 min wall; 264.1 min of CPU (user 262.8, sys 1.3) |
-| the same on two cores (estimate, not measured) | 120 min | about 132 min: the CPU total over two cores, if each run costs what it did here |
+| one tx_wide run (7.45 us, both symbols, extracted core) | 8 min of one core | 30 to 35 min of wall time with eight runs side by side in the clean-clone run of 76628a7 (19 to 21 min of one core in the run of 7e9f88f, with the same deck on this machine) |
+| the whole `.ci/run` on a clean clone of commit 76628a7 (CI=true, empty HOME), 8 cores, with the model and logic benches | 40 min | 96.0 min wall; 585.1 min of CPU (user 580.8, sys 4.2) |
+| the same on two cores (estimate, not measured) | 120 min | about 290 min: the CPU total over two cores, if each run costs what it did here |
 
-The whole-circuit transient is where the time goes: 14 tx_wide runs (three corners, three ripple runs and eight
-mismatch samples) take about 250 of the 264 CPU minutes. A run takes about 356,000 time points, because ngspice
+The whole-circuit transient is where the time goes. In the run of 7e9f88f, 14 tx_wide runs (three corners, three
+ripple runs and eight mismatch samples) took about 250 of the 264 CPU minutes. The run of 76628a7 adds the three
+whole-circuit runs of model_agreement, which start only after the first sixteen. A run takes about 356,000 time points, because ngspice
 restarts at a tenth of the step after each of the eight carrier-source breakpoints in every carrier period, and 83%
 of its time is spent evaluating the device models. The CPU of a run depends strongly on how many run beside it: the
 3 us comparison, with about ten simulations on the machine, took 6.3 minutes of CPU per simulated microsecond, and
