@@ -191,7 +191,11 @@ column says what was simulated:
 - logic: the logic's RTL in Icarus, or its routed netlist from the stock OpenROAD flow
 
 Where a row names both symbols, tx_wide carries them in one run and the row takes the worse. The figures for
-DATA = 0 and DATA = 1 follow in brackets. A row that reads "not yet run" has no bench yet.
+DATA = 0 and DATA = 1 follow in brackets. The model's and the logic's rows are from the later clean-clone CI run
+of commit 76628a7, which added their benches and made the logic's range_q a register. The split of the logic's
+slacks between the slow and fast corners is from ``signoff sim`` runs of ctrl_flow on commit 4a160a2, which printed
+the same worst figures. The data record is from ``make record`` on commit b837e79, with 256 pseudo-random symbols
+(seed 1625) in each range.
 
 .. list-table::
    :header-rows: 1
@@ -335,68 +339,75 @@ DATA = 0 and DATA = 1 follow in brackets. A row that reads "not yet run" has no 
      - CI 7e9f88f
    * - model_agreement (dB, model against transistors, 3 samples)
      - at most 3
-     - not yet run
+     - 0.634 (samples 0.147, 0.634, 0.358)
      -
      -
-     -
+     - yes
      - model and extracted core
-     -
+     - CI 76628a7
    * - model_yield (%, 1,000 draws at 30 dBc, stretch)
      - at least 99
-     - not yet run
+     - 96.2
      -
      -
-     -
+     - no (stretch)
      - model
-     -
+     - CI 76628a7
    * - model data record (instantaneous frequency)
      - none
-     - not yet run
+     - 256 of 256 symbols right in both ranges; worst 59.9 dBc wide, 34.9 dBc narrow
      -
      -
-     -
+     - 
      - model
-     -
+     - make record, b837e79
    * - ctrl_bench (failed checks)
      - 0
-     - not yet run
+     - 0
      -
      -
-     -
+     - yes
      - logic and model
-     -
+     - CI 76628a7
    * - ctrl_reset (unknown outputs after reset)
      - 0
-     - not yet run
+     - 0
      -
      -
-     -
+     - yes
      - logic
-     -
+     - CI 76628a7
    * - ctrl_setup_slack (ns, slow and fast corners, 5% derate)
      - at least 0
-     - not yet run
+     - 14.39 (slow 14.39, fast 14.81)
      -
      -
-     -
+     - yes
      - logic
-     -
+     - CI 76628a7
    * - ctrl_hold_slack (ns, slow and fast corners, 5% derate)
      - at least 0
-     - not yet run
+     - 0.154 (slow 0.614, fast 0.154)
      -
      -
-     -
+     - yes
      - logic
-     -
+     - CI 76628a7
    * - ctrl_route_violations
      - 0
-     - not yet run
+     - 0
      -
      -
-     -
+     - yes
      - logic
-     -
+     - CI 76628a7
+
+model_agreement prints the transistor run's floor_dbc beside each sample's error, because an error near the
+floor says nothing about the model. In the development run of commit b837e79 the three samples read the same
+errors as the CI run, with the transistor runs' floors at -53 to -57 dBc and their sidebands well above them. The
+model's parameters are fitted to a static-carrier baseband run of the same netlist and draw, never to the run it
+is compared with (the model's description gives the fit). model_yield used spreads of 2.91% (Q/I gain) and 0.75 deg
+(phase) from eight static-carrier draws at tt; its worst draw reached 25.9 dBc.
 
 The power row holds at tt alone, so the 1.015 mW at ff_hot does not miss it. The stability rows open the loops
 on schematic copies of the shaper path, because the extracted core is flat and its loops cannot be opened, so
@@ -464,8 +475,8 @@ mismatch samples, which printed the same figures as the CI run in the results ta
 
 .. figure:: model_record.png
 
-   Instantaneous frequency of the model over a pseudo-random data record, drawn by the model's own make target.
-   Not drawn yet, because the model does not exist.
+   Instantaneous frequency of the model over a pseudo-random data record of 256 symbols in each range (seed
+   1625), drawn by ``make record`` on commit b837e79.
 
 Crossings
 ---------
@@ -550,16 +561,21 @@ Cost
      - 0.955
    * - one tx_wide run (7.45 us, both symbols, extracted core)
      - 8 min of one core
-     - 19 to 21 min of one core, eight runs side by side
-   * - the whole CI run of commit 7e9f88f on a clean clone, 8 cores
+     - 19 to 21 min of one core with eight runs side by side (CI 7e9f88f); 30 to 35 min of wall time with eight
+       side by side (CI 76628a7); a ``signoff sim`` of commit f860d0b at tt on 2026-12-22, ten runs
+       side by side, had not finished after 131 min of wall time and 99 min of CPU each
+   * - the whole CI run of commit 76628a7 on a clean clone, 8 cores, with the model and logic benches
      - 40 min
-     - 37.7 min wall, 264.1 min of CPU
+     - 96.0 min wall, 585.1 min of CPU (user 580.8, sys 4.2)
    * - the same on two cores (estimate, not measured)
      - 120 min
-     - about 132 min
+     - about 290 min
 
-The 14 tx_wide runs of CI (three corners, three ripple runs and eight mismatch samples) take about 250 of the 264
-CPU minutes.
+In the run of 7e9f88f the 14 tx_wide runs (three corners, three ripple runs and eight mismatch samples) took about
+250 of the 264 CPU minutes. The run of 76628a7 adds the three whole-circuit runs of model_agreement, which start only
+after the first sixteen. The CPU of a run depends strongly on the machine's load and on how many runs share it, so
+the bench time-outs are set at twice the slowest runs measured. The levers measured so far, among them a carrier
+held static until shortly before READY, are in the note on the tx_wide CPU time.
 
 Known limits
 ------------
@@ -585,7 +601,7 @@ These items of the specification and the plan are open. Each stands in the pendi
 - The phase margins come from schematic copies of the shaper path, and only f0 from the extracted core.
 - Start-up misses 2 tone periods at the ff_cold crossing (2.09) and after a supply ramp (2.31), and the crossings
   have not been run on the current netlist.
-- tx_wide takes 0.955 of the first cut's CPU per simulated microsecond against the 0.5 target. On two cores the
-  CI run would take about 132 minutes against 120. This has not been measured on two cores.
-- The behavioural model, its agreement and yield benches, the data record, the logic's bench and reset test, its
-  routed flow and the logic fault are not built yet, so their rows read "not yet run" above.
+- tx_wide takes 0.955 of the first cut's CPU per simulated microsecond against the 0.5 target. The clean-clone CI
+  run of 76628a7 took 96.0 minutes on 8 cores against the 40-minute budget, and would take about 290 minutes on two
+  cores against the 120 that CI allows. This has not been measured on two cores.
+- model_yield, a stretch row, reads 96.2% against 99%. It follows the Q/I gain spread above.

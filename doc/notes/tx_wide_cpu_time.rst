@@ -28,3 +28,34 @@ Three more changes count against the budget. tx_wide now carries both symbols in
 A reference run at reltol 1e-4, side by side with the default tolerance on the schematic at tt, printed the same figures to 0.12 dB (sideband 68.80 and 68.92 dBc in the record before the swap, 45.49 and 45.49 dBc in a record that then started 0.05 tone periods after it) and the same half-integer floor (-62.83 dBc), so that floor is settling of the circuit and not numerical error. The three agreement draws were not run against the reference.
 
 The target of half the first cut's CPU per simulated microsecond is not met: the ratio is 0.955. The remaining levers are fewer transistors that run at the carrier step without taking part in the carrier path (the 86 of the input buffers, a quarter of the total), and a carrier source that ngspice can pass without cutting the step at each edge.
+
+A carrier held static until shortly before READY
+------------------------------------------------
+
+Before READY the records are not read, yet the carrier runs from the first nanosecond and sets the step there too. A trial deck held LO0 high and the other phases low, as in the static state, until a whole carrier period after ``lo_from`` tone periods from the first BBI edge, and then started the carrier. It was run at tt, nominal and with ripple, four decks side by side with two runs each (eight simulations on eight cores). It is not in the tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Carrier from
+     - Wall time (min)
+     - Accepted points
+     - sideband_dbc, DATA = 0 / 1
+     - floor_dbc
+   * - the start (the sign-off deck)
+     - more than 79; stopped unfinished
+     - about 356,000 in earlier runs
+     - not read (58.7 / 66.4 in the CI run of 7e9f88f)
+     - not read (-57.0 in the CI run of 7e9f88f)
+   * - 5.5 periods (1.5 before READY)
+     - 70
+     - 230,910
+     - 59.52 / 66.38
+     - -57.30
+   * - 6 periods (1 before READY)
+     - 66
+     - 219,155
+     - 61.88 / 66.37
+     - -57.31
+
+Amplitude (22.31 mV), spur3 (-33.70 dBc), power (0.717 mW) and the ripple spur of the ripple runs (-35.7 and -35.8 dBc) agreed to the last digit printed or within 0.1 dB. The sideband of the first record moved by up to 3 dB, at an image about 60 dB below the tone and only 2 to 5 dB above the floor, where the start of the carrier still settles. The reference was stopped unfinished at 79 minutes, so the saving in wall time is known only as at least 11% (5.5 periods) and 16% (6 periods), against the 35 to 40% fewer points. Where the rest of the time goes before READY (Newton iterations while the bias and common-mode loops settle, or the load of the other runs) was not measured. The lever is not taken yet: it would move every tx_wide figure, and with it every figure of the datasheet, for part of the factor of two that the CPU target needs.

@@ -25,7 +25,9 @@ range at 81.25 kHz for 300 kHz channels. Nothing is trimmed.
 The figures below are from the clean-clone CI run of commit 7e9f88f (`signoff run` of both configurations). In
 every bench of `signoff/mudtone.toml` the shaper is the extracted core (Magic's capacitance extraction with its
 fingers merged, `build/merged/shaper.spice`) and every other block is a schematic, all as transistors, with the
-logic in Icarus. No figure comes from the behavioural model, which is not built yet. The corners are tt (1.8 V,
+logic in Icarus. The model's rows, and the logic's below, come from the later clean-clone CI run of commit 76628a7,
+which added the model and the logic's benches and made the logic's range_q a register; the tt runs of that change
+are compared below. The corners are tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Where a row
 names both symbols, tx_wide carries them in one run and the row takes the worse; the figures for DATA = 0 and
 DATA = 1 follow in brackets. The datasheet (`doc/datasheet.rst`) holds the same table with the source and run of
@@ -49,10 +51,12 @@ every figure, the crossings, the plots at each corner and the known limits.
 | iq_phase_sigma_wide (deg, 8 samples, carrier static) | at most 1.0 | 0.74 | | | yes |
 | iq_gain_sigma_wide (%, 8 samples, carrier static) | at most 1.7 | 2.89 | | | no |
 | sideband_stretch (dBc, stretch) | at least 40 at tt | 58.7 | | | yes |
-| model_agreement, model_yield | | | | | not built yet, see the pending list |
+| model_agreement (dB, model against transistors, worst of 3 samples; CI 76628a7) | at most 3 | 0.634 (0.147, 0.634, 0.358) | | | yes |
+| model_yield (%, 1,000 model draws reaching 30 dBc, stretch; CI 76628a7) | at least 99 | 96.2 | | | no (stretch) |
 
-The logic's rows come from `signoff sim` runs of ctrl_bench and ctrl_flow on commit 4a160a2, not from the CI run
-above. The flow times the routed logic at its own slow and fast corners, and each row takes the worse of the two.
+The logic's rows come from the clean-clone CI run of commit 76628a7. The flow times the routed logic at its own slow
+and fast corners, and each row takes the worse of the two; the split between the corners is from `signoff sim` runs
+of ctrl_flow on commit 4a160a2, which printed the same worst figures.
 
 | Row | Limit | Figure | Slow | Fast | Met |
 |---|---|---|---|---|---|
@@ -138,6 +142,19 @@ time with its extracted parasitics and 5% derates: ss at 1.60 V and 100 C with t
 synchroniser stage is timed, and that bound sets the setup slack. The flow's own `make lvs` is not run, because it
 fails as installed.
 
+## Model
+
+`model/mudtone.va` is a behavioural model in Verilog-A for OpenVAF, with no events, described with its equations
+and parameters in `doc/model.rst`. Each path is a biquad and a pole, the multiplexer the sign of Q, each Gm stage a
+transconductance with cubic, square and offset terms, the mixer a smooth split of each drain current over its four
+switches by the carrier phases, and the summer a conductance. Its parameters are fitted, for each corner and
+mismatch draw, to a static-carrier baseband run of the same netlist and draw (`benches/model/baseband_fit.sp`),
+never to the whole-circuit run that it is compared with. model_agreement compares the model with tx_wide on three
+fixed-seed draws at tt; model_yield takes the I/Q gain and phase spreads of eight static-carrier draws into 1,000
+draws of the model. `make record` sends 256 pseudo-random symbols (seed 1625) through the model in both ranges: on
+commit b837e79 all 256 landed on the right sideband in both ranges, with the worst symbol at 59.9 dBc (wide) and
+34.9 dBc (narrow), and `doc/model_record.png` plots the output's instantaneous frequency.
+
 ## Use
 
 The tools come with the machine image: ngspice 45 with d_cosim, Icarus Verilog with libvvp, Magic, Netgen and
@@ -150,6 +167,8 @@ klayout) are installed by the Makefile.
 | `make tx` | Simulates the whole modulator at the typical corner, both symbols in one run, with and without supply ripple, prints every figure and plots the output spectrum to `build/plots/`. Two transients side by side, 10 to 20 minutes |
 | `make plots` | Copies the last `make tx` spectrum into `doc/` |
 | `make datasheet-plots RUN=build/signoff/mudtone` | Draws the datasheet's plots into `doc/` (spectrum and sideband at each corner, mismatch draws against the model, layout) from the folder of a whole `signoff run`. RUN may instead name several `signoff sim --out` folders, with CORNERS and PLOTS limited to what they hold, and COMMIT names the commit that the runs simulated. Fails when a run, figure or the model's draws are missing. Seconds |
+| `make model` | Compiles the behavioural model to `build/model/mudtone.osdi` with OpenVAF. Seconds |
+| `make record` | Sends 256 pseudo-random symbols through the model in both ranges in `build/record`, prints the share of symbols on the right sideband and the worst sideband, and plots `doc/model_record.png`. About 15 minutes of CPU |
 | `make test` | Builds the logic and runs the measurement code's tests (pytest) |
 | `make ctrl-bench` | Builds the logic with its testbench in Icarus and prints the failed checks and unknown outputs. Seconds |
 | `make ctrl-flow` | Takes the logic through the OpenROAD flow into `build/flow/`, times it at the slow and fast corners and counts routing DRC, KLayout DRC and antenna violations. About a minute |
@@ -173,10 +192,12 @@ the pending list.
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a file: bias, inbuf, shaper (two shaper_path instances, with ota_fc and capbank), mux, coupler, gm, mixer, summer, and the levels above them (`mudtone_baseband`, `mudtone_tx`, the logic's bridges in `ctrl_logic`) |
+| `model/` | the behavioural model in Verilog-A |
+| `mudtone_model/` | the model's decks, parameter fit, agreement and yield commands and the data record |
 | `rtl/` | `ctrl.sv`, the reset, clamp and run sequence, READY and the DATA and RANGE synchronisers |
 | `flow/` | the logic's OpenROAD configuration, constraints, post-tree repair and timing script (`flow/ctrl/`) |
 | `layout/` | the shaper core's klayout.db script, its plot, the finger merge of the extracted netlist and the extraction configuration |
-| `benches/` | the sign-off decks (tx_wide, shaper_narrow, loops, startup, powerdown) and their shared pin drivers; `blocks/` holds the block testbenches, `crossings/` the configuration and script of the crossing runs, `startup_ramp.sp` the supply-ramp start-up, `ctrl/` the logic testbench |
+| `benches/` | the sign-off decks (tx_wide, shaper_narrow, loops, startup, powerdown) and their shared pin drivers; `blocks/` holds the block testbenches, `crossings/` the configuration and script of the crossing runs, `startup_ramp.sp` the supply-ramp start-up, `ctrl/` the logic testbench, `model/` the model's fit, comparison and record decks |
 | `mudtone_meas/` | coherent-record measurement code (sideband, floor, carrier, spurs, ripple, I/Q gain and phase, image rejection) |
 | `tests/` | the measurement tests, and `faults/` with the planted faults |
 | `signoff/` | the two configurations, the locked limits and the pending list |
@@ -187,7 +208,7 @@ the pending list.
 | Item | Budget | Measured |
 |---|---|---|
 | tx_wide CPU per simulated microsecond against the first cut (3 us at tt, side by side, ngspice's own count) | 0.5 (aim 0.33) | 0.955 |
-| one tx_wide run (7.45 us, both symbols, extracted core) | 8 min of one core | 30 to 35 min of wall time with eight runs side by side in the clean-clone run of 76628a7 (19 to 21 min of one core in the run of 7e9f88f, with the same deck on this machine) |
+| one tx_wide run (7.45 us, both symbols, extracted core) | 8 min of one core | 30 to 35 min of wall time with eight runs side by side in the clean-clone run of 76628a7 (19 to 21 min of one core in the run of 7e9f88f, with the same deck on this machine); a `signoff sim` of commit f860d0b at tt on 2026-12-22, ten runs side by side, had not finished after 131 min of wall time and 99 min of CPU each |
 | the whole `.ci/run` on a clean clone of commit 76628a7 (CI=true, empty HOME), 8 cores, with the model and logic benches | 40 min | 96.0 min wall; 585.1 min of CPU (user 580.8, sys 4.2) |
 | the same on two cores (estimate, not measured) | 120 min | about 290 min: the CPU total over two cores, if each run costs what it did here |
 
@@ -198,4 +219,4 @@ restarts at a tenth of the step after each of the eight carrier-source breakpoin
 of its time is spent evaluating the device models. The CPU of a run depends strongly on how many run beside it: the
 3 us comparison, with about ten simulations on the machine, took 6.3 minutes of CPU per simulated microsecond, and
 the CI runs, eight at a time, 2.7. The levers measured so far are in the note on the tx_wide CPU time in
-`doc/notes/`. The two-core case is therefore at risk, and it is in the pending list with the CPU target.
+`doc/notes/`, among them a carrier held static until shortly before READY (at least 11 to 16% less wall time, not taken). The bench time-outs are twice the slowest runs measured. The two-core case is therefore at risk, and it is in the pending list with the CPU target.
