@@ -44,9 +44,9 @@ Before READY the records are not read, yet the carrier runs from the first nanos
      - floor_dbc
    * - the start (the sign-off deck)
      - more than 79; stopped unfinished
-     - about 356,000 in earlier runs
-     - not read (58.7 / 66.4 in the CI run of 7e9f88f)
-     - not read (-57.0 in the CI run of 7e9f88f)
+     - 355,988
+     - 58.67 / 66.39
+     - -56.96
    * - 5.5 periods (1.5 before READY)
      - 70
      - 230,910
@@ -58,4 +58,4 @@ Before READY the records are not read, yet the carrier runs from the first nanos
      - 61.88 / 66.37
      - -57.31
 
-Amplitude (22.31 mV), spur3 (-33.70 dBc), power (0.717 mW) and the ripple spur of the ripple runs (-35.7 and -35.8 dBc) agreed to the last digit printed or within 0.1 dB. The sideband of the first record moved by up to 3 dB, at an image about 60 dB below the tone and only 2 to 5 dB above the floor, where the start of the carrier still settles. The reference was stopped unfinished at 79 minutes, so the saving in wall time is known only as at least 11% (5.5 periods) and 16% (6 periods), against the 35 to 40% fewer points. Where the rest of the time goes before READY (Newton iterations while the bias and common-mode loops settle, or the load of the other runs) was not measured. The lever is not taken yet: it would move every tx_wide figure, and with it every figure of the datasheet, for part of the factor of two that the CPU target needs.
+Amplitude (22.31 mV), spur3 (-33.70 dBc), power (0.717 mW) and the ripple spur of the ripple runs (-35.7 and -35.8 dBc) agreed to the last digit printed or within 0.1 dB. The sideband of the first record moved by up to 3 dB, at an image about 60 dB below the tone and only 2 to 5 dB above the floor, where the start of the carrier still settles. The reference was stopped unfinished at 79 minutes, and its figures and points are from the same deck in a later ``signoff sim`` of the same commit at tt (150 minutes of wall time with ten runs side by side), so the saving in wall time is known only as at least 11% (5.5 periods) and 16% (6 periods), against the 35 to 40% fewer points. Where the rest of the time goes before READY (Newton iterations while the bias and common-mode loops settle, or the load of the other runs) was not measured. The lever is not taken yet: it would move every tx_wide figure, and with it every figure of the datasheet, for part of the factor of two that the CPU target needs.

@@ -79,7 +79,10 @@ Figures that no row holds, from the CI run of 7e9f88f:
 
 The eight mismatch samples read 39.1, 38.3, 41.4, 52.3, 29.3, 50.1, 40.7 and 39.7 dBc (worse symbol). The
 static-carrier baseband runs of the same draws gave I/Q gain errors from -2.2 to 7.1% and phase errors from -1.1 to
-1.1 deg at the Gm drains. The carrier bin of those draws reaches -6.3 dBc, which is not understood yet.
+1.1 deg at the Gm drains. The carrier bin of those draws reaches -6.3 dBc, which is not understood yet. A `signoff sim` of tx_wide at tt with
+the eight samples on commit f860d0b, with range_q a register, printed the same figures: 58.7 (58.7, 66.4) dBc at
+tt, the same eight samples to 0.1 dB, -57.0 dBc of floor and 22.3 mV. The mismatch samples against the model's
+1,000 draws are plotted in `doc/mismatch_draws.png`, from the same run and a `signoff sim` of model_yield.
 
 The output spectrum of the tt run (both records) is plotted in `doc/spectrum_tx_wide.png`. The power-down
 excursion is a spike on DUMP at the first carrier edge. In powerdown runs of commit cb16c9f, with the same hold
@@ -208,7 +211,7 @@ the pending list.
 | Item | Budget | Measured |
 |---|---|---|
 | tx_wide CPU per simulated microsecond against the first cut (3 us at tt, side by side, ngspice's own count) | 0.5 (aim 0.33) | 0.955 |
-| one tx_wide run (7.45 us, both symbols, extracted core) | 8 min of one core | 30 to 35 min of wall time with eight runs side by side in the clean-clone run of 76628a7 (19 to 21 min of one core in the run of 7e9f88f, with the same deck on this machine); a `signoff sim` of commit f860d0b at tt on 2026-12-22, ten runs side by side, had not finished after 131 min of wall time and 99 min of CPU each |
+| one tx_wide run (7.45 us, both symbols, extracted core) | 8 min of one core | 30 to 35 min of wall time with eight runs side by side in the clean-clone run of 76628a7 (19 to 21 min of one core in the run of 7e9f88f, with the same deck on this machine); a `signoff sim` of commit f860d0b at tt on 2026-12-22, ten runs side by side, took 150 min of wall time (the slowest of the ten) |
 | the whole `.ci/run` on a clean clone of commit 76628a7 (CI=true, empty HOME), 8 cores, with the model and logic benches | 40 min | 96.0 min wall; 585.1 min of CPU (user 580.8, sys 4.2) |
 | the same on two cores (estimate, not measured) | 120 min | about 290 min: the CPU total over two cores, if each run costs what it did here |
 
