@@ -358,7 +358,7 @@ the same worst figures. The data record is from ``make record`` on commit b837e7
      - 256 of 256 symbols right in both ranges; worst 59.9 dBc wide, 34.9 dBc narrow
      -
      -
-     - 
+     -
      - model
      - make record, b837e79
    * - ctrl_bench (failed checks)
@@ -367,7 +367,7 @@ the same worst figures. The data record is from ``make record`` on commit b837e7
      -
      -
      - yes
-     - logic and model
+     - logic
      - CI 76628a7
    * - ctrl_reset (unknown outputs after reset)
      - 0
@@ -442,9 +442,9 @@ The figures below are printed by the same runs but held by no row.
 
 The eight mismatch samples at tt read 39.1, 38.3, 41.4, 52.3, 29.3, 50.1, 40.7 and 39.7 dBc of sideband
 suppression (worse symbol). The static-carrier baseband runs of the same draws gave I/Q gain errors from -2.2 to
-7.1% and phase errors from -1.1 to 1.1 deg at the Gm drains. The carrier bin of those draws reaches -6.3 dBc. A ``signoff sim`` of tx_wide at tt with the eight samples on
-commit f860d0b, with range_q a register, printed the same figures: 58.7 (58.7, 66.4) dBc at tt, the same eight
-samples to 0.1 dB, -57.0 dBc of floor and 22.3 mV.
+7.1% and phase errors from -1.1 to 1.1 deg at the Gm drains. The carrier bin of those draws reaches -6.3 dBc.
+A ``signoff sim`` of tx_wide at tt with the eight samples on commit f860d0b, with range_q a register, printed the
+same figures: 58.7 (58.7, 66.4) dBc at tt, the same eight samples to 0.1 dB, -57.0 dBc of floor and 22.3 mV.
 
 The drawn core passes DRC in KLayout's and Magic's decks with no error, and LVS matches. Its area is 72,231 um2.
 

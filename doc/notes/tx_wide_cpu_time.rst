@@ -58,4 +58,4 @@ Before READY the records are not read, yet the carrier runs from the first nanos
      - 61.88 / 66.37
      - -57.31
 
-Amplitude (22.31 mV), spur3 (-33.70 dBc), power (0.717 mW) and the ripple spur of the ripple runs (-35.7 and -35.8 dBc) agreed to the last digit printed or within 0.1 dB. The sideband of the first record moved by up to 3 dB, at an image about 60 dB below the tone and only 2 to 5 dB above the floor, where the start of the carrier still settles. The reference was stopped unfinished at 79 minutes, and its figures and points are from the same deck in a later ``signoff sim`` of the same commit at tt (150 minutes of wall time with ten runs side by side), so the saving in wall time is known only as at least 11% (5.5 periods) and 16% (6 periods), against the 35 to 40% fewer points. Where the rest of the time goes before READY (Newton iterations while the bias and common-mode loops settle, or the load of the other runs) was not measured. The lever is not taken yet: it would move every tx_wide figure, and with it every figure of the datasheet, for part of the factor of two that the CPU target needs.
+Amplitude (22.31 mV), spur3 (-33.70 dBc) and power (0.717 mW) agreed to the last digit printed, and the ripple spur of the ripple runs (-35.71 and -35.80 dBc, against -35.64) within 0.2 dB. The sideband of the first record moved by up to 3 dB, at an image about 60 dB below the tone that lies 1.7 to 4.6 dB below the floor of its own run, so the image bin there is as much settling as sideband. The reference was stopped unfinished at 79 minutes, and its figures and points are from the same deck in a later ``signoff sim`` of the same commit at tt (150 minutes of wall time with ten runs side by side), so the saving in wall time is known only as at least 11% (5.5 periods) and 16% (6 periods), against the 35 to 40% fewer points. Where the rest of the time goes before READY (Newton iterations while the bias and common-mode loops settle, or the load of the other runs) was not measured. The lever is not taken yet: it would move every tx_wide figure, and with it every figure of the datasheet, for part of the factor of two that the CPU target needs.

@@ -79,9 +79,9 @@ Figures that no row holds, from the CI run of 7e9f88f:
 
 The eight mismatch samples read 39.1, 38.3, 41.4, 52.3, 29.3, 50.1, 40.7 and 39.7 dBc (worse symbol). The
 static-carrier baseband runs of the same draws gave I/Q gain errors from -2.2 to 7.1% and phase errors from -1.1 to
-1.1 deg at the Gm drains. The carrier bin of those draws reaches -6.3 dBc, which is not understood yet. A `signoff sim` of tx_wide at tt with
-the eight samples on commit f860d0b, with range_q a register, printed the same figures: 58.7 (58.7, 66.4) dBc at
-tt, the same eight samples to 0.1 dB, -57.0 dBc of floor and 22.3 mV. The mismatch samples against the model's
+1.1 deg at the Gm drains. The carrier bin of those draws reaches -6.3 dBc, which is not understood yet.
+A `signoff sim` of tx_wide at tt with the eight samples on commit f860d0b, with range_q a register, printed the same
+figures: 58.7 (58.7, 66.4) dBc at tt, the same eight samples to 0.1 dB, -57.0 dBc of floor and 22.3 mV. The mismatch samples against the model's
 1,000 draws are plotted in `doc/mismatch_draws.png`, from the same run and a `signoff sim` of model_yield.
 
 The output spectrum of the tt run (both records) is plotted in `doc/spectrum_tx_wide.png`. The power-down
