@@ -11,12 +11,19 @@ rvdda vdda_r VDDA 1
 vddd_src vddd_s 0 dc {vddd}
 rvddd vddd_s VDDD 1
 
-* carrier phases, 200 ohm and 40 ps (10 to 90%); with lo_run = 0 LO0 stays high and the rest low
+* carrier phases, 200 ohm and 40 ps (10 to 90%)
+* Up to lo_hold, the last carrier period that starts before lo_from tone periods after the first
+* bbi edge, LO0 stays high and the rest low, as in the static state, and with lo_run = 0 they stay
+* so. With lo_from < 0 the carrier runs from time zero, every phase low until LO0 rises one carrier
+* period in.
+.param lo_held={lo_from < 0 ? 0 : 1}
+.param lo_hold={max(0, floor((tfirst + lo_from*tbb)/tlo))*tlo}
+.param lo_first={lo_hold + (1 - lo_held)*tlo}
 .param lo_per={lo_run > 0.5 ? tlo : 1} lo_pw={tlo/4 - 50p}
-vlo0 lo0_s 0 pulse({(1 - lo_run)*vddd} {vddd} {tlo} 50p 50p {lo_pw} {lo_per})
-vlo90 lo90_s 0 pulse(0 {lo_run*vddd} {tlo*5/4} 50p 50p {lo_pw} {lo_per})
-vlo180 lo180_s 0 pulse(0 {lo_run*vddd} {tlo*6/4} 50p 50p {lo_pw} {lo_per})
-vlo270 lo270_s 0 pulse(0 {lo_run*vddd} {tlo*7/4} 50p 50p {lo_pw} {lo_per})
+vlo0 lo0_s 0 pulse({lo_held*vddd} {(1 - lo_held*lo_run)*vddd} {lo_first + lo_held*tlo/4} 50p 50p {lo_pw + lo_held*tlo/2} {lo_per})
+vlo90 lo90_s 0 pulse(0 {lo_run*vddd} {lo_first + tlo/4} 50p 50p {lo_pw} {lo_per})
+vlo180 lo180_s 0 pulse(0 {lo_run*vddd} {lo_first + tlo*2/4} 50p 50p {lo_pw} {lo_per})
+vlo270 lo270_s 0 pulse(0 {lo_run*vddd} {lo_first + tlo*3/4} 50p 50p {lo_pw} {lo_per})
 rlo0 lo0_s LO0 200
 rlo90 lo90_s LO90 200
 rlo180 lo180_s LO180 200

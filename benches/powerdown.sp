@@ -16,7 +16,8 @@ mudtone powerdown: mixer nodes against VDDA with enable low and the carrier runn
 
 .param vdd=1.8 vddd=1.8 data=0 ripple=0
 .param flip_periods=1e6
-.param range=1 lo_run=1
+* the carrier runs from time zero
+.param range=1 lo_run=1 lo_from=-1
 .include pins.spice
 
 xdut VDDA VDDD 0 LO0 LO90 LO180 LO270 BBI BBQ DATA RANGE ENABLE IBIAS OUTP OUTN READY mudtone_tx

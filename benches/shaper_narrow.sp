@@ -15,7 +15,7 @@ mudtone shaper_narrow: baseband chain, Gm drain currents through static mixer sw
 
 .param vdd=1.8 vddd=1.8 data=0 ripple=0
 .param flip_periods=1e6
-.param range=0 lo_run=0
+.param range=0 lo_run=0 lo_from=0
 .include pins.spice
 
 vsip dip dip_m 0

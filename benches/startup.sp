@@ -16,7 +16,7 @@ mudtone startup: bias and common-mode nodes from enable, carrier held
 
 .param vdd=1.8 vddd=1.8 data=0 ripple=0
 .param flip_periods=1e6
-.param range=1 lo_run=0
+.param range=1 lo_run=0 lo_from=0
 .include pins.spice
 
 xdut VDDA VDDD 0 LO0 LO90 LO180 LO270 BBI BBQ DATA RANGE ENABLE IBIAS OUTP OUTN READY mudtone_tx

@@ -22,6 +22,9 @@ mudtone tx_wide: whole modulator, wide range, both symbols in one run
 * READY rises on the seventh bbi edge after the first. DATA flips half a period before it, so
 * the synchroniser passes it to sel on the ninth edge, two periods after READY.
 .param flip_periods=6.5
+* The carrier starts a tone period before READY. Its edges set the time step, and before READY
+* nothing is recorded.
+.param lo_from=6
 .include pins.spice
 
 xdut VDDA VDDD 0 LO0 LO90 LO180 LO270 BBI BBQ DATA RANGE ENABLE IBIAS OUTP OUTN READY mudtone_tx
@@ -33,7 +36,8 @@ cload_n OUTN 0 0.5p
 
 .control
 * two records of two tone periods, one before the swap and one a period after it
-tran 100p $&tstop
+* the step may grow to 1 ns only while the carrier is static
+tran 100p $&tstop 0 1n
 write tx_wide.raw v(OUTP) v(OUTN) v(READY) v(VDDA) i(vsense) v(DATA) v(xdut.xbaseband.sel)
 rusage totcputime
 .endc

@@ -16,7 +16,7 @@ mudtone baseband_fit: baseband chain with the carrier static, wide range, both m
 .param vdd=1.8 vddd=1.8 data=0 ripple=0
 * DATA flips as in tx_wide, so sel swaps two periods after READY and both mux states are recorded
 .param flip_periods=6.5
-.param range=1 lo_run=0
+.param range=1 lo_run=0 lo_from=0
 .include ../pins.spice
 
 vsip dip dip_m 0

@@ -3,7 +3,7 @@ mudtone model_tx: behavioural model on the pins and record timing of tx_wide, bo
 
 .param vdd=1.8 vddd=1.8 data=0 ripple=0
 .param range=1 lo_run=1
-.param flip_periods=6.5
+.param flip_periods=6.5 lo_from=6
 .include ../pins.spice
 
 * The logic runs on the BBI pin itself, because the model has no input buffers. The command adds
