@@ -132,7 +132,9 @@ Operating conditions
 
 The testbenches drive the carrier phases through 200 ohm with 40 ps edges (10 to 90%), BBI, BBQ, DATA, RANGE and
 ENABLE through 1 kohm with 1 ns edges, and each supply through 1 ohm. IBIAS comes from a current source
-proportional to absolute temperature with 10 Mohm and 1 pF in parallel. The sign-off corners are listed below.
+proportional to absolute temperature with 10 Mohm and 1 pF in parallel. In tx_wide the carrier rests in the
+static state (LO0 high, the other phases low) until a tone period before READY, because nothing is recorded
+earlier and its edges set the time step. The sign-off corners are listed below.
 Crossings of process, supply, temperature and passives outside these three are covered under Crossings.
 
 =======  =======  ======  ===========  ============================
@@ -180,9 +182,9 @@ and the bias therefore never move while run or READY is high.
 Results
 -------
 
-The figures below are from the clean-clone CI run of commit 7e9f88f, which ran ``signoff run`` on both
-configurations. A later sign-off run of commit 2ae60cf, with the same circuit, read the same figures. The source
-column says what was simulated:
+The figures below are from the clean-clone CI run of commit 80e2ccd, which ran ``signoff run`` on both
+configurations, the shaper's apart on the same clone as told under Cost. In its tx_wide runs the carrier is held static until a tone period before READY. The source column
+says what was simulated:
 
 - extracted core: the shaper as Magic's capacitance extraction with its fingers merged, every other block as a
   transistor schematic, and the logic in Icarus
@@ -191,8 +193,7 @@ column says what was simulated:
 - logic: the logic's RTL in Icarus, or its routed netlist from the stock OpenROAD flow
 
 Where a row names both symbols, tx_wide carries them in one run and the row takes the worse. The figures for
-DATA = 0 and DATA = 1 follow in brackets. The model's and the logic's rows are from the later clean-clone CI run
-of commit 76628a7, which added their benches and made the logic's range_q a register. The split of the logic's
+DATA = 0 and DATA = 1 follow in brackets. The split of the logic's
 slacks between the slow and fast corners is from ``signoff sim`` runs of ctrl_flow on commit 4a160a2, which printed
 the same worst figures. The data record is from ``make record`` on commit b837e79, with 256 pseudo-random symbols
 (seed 1625) in each range.
@@ -216,15 +217,15 @@ the same worst figures. The data record is from ``make record`` on commit b837e7
      - 1
      - yes
      - extracted core
-     - CI 7e9f88f
+     - CI 80e2ccd
    * - sideband_wide (dBc)
      - at least 30
-     - 58.7 (58.7, 66.4)
-     - 56.0 (59.5, 56.0)
-     - 56.3 (56.3, 60.9)
+     - 61.9 (61.9, 66.3)
+     - 56.0 (59.9, 56.0)
+     - 58.0 (58.0, 60.9)
      - yes
      - extracted core
-     - CI 7e9f88f
+     - CI 80e2ccd
    * - sideband_mismatch (dBc, worst of 8 samples)
      - at least 26
      - 29.3
@@ -232,7 +233,7 @@ the same worst figures. The data record is from ``make record`` on commit b837e7
      -
      - yes
      - extracted core
-     - CI 7e9f88f
+     - CI 80e2ccd
    * - narrow_suppression (dB)
      - at least 30
      - 61.0
@@ -240,15 +241,15 @@ the same worst figures. The data record is from ``make record`` on commit b837e7
      - 62.7
      - yes
      - extracted core
-     - CI 7e9f88f
+     - CI 80e2ccd
    * - spur_3fm (dBc)
      - at most -24
      - -33.7
-     - -32.4
+     - -32.5
      - -33.8
      - yes
      - extracted core
-     - CI 7e9f88f
+     - CI 80e2ccd
    * - spur_3fm_narrow (dBc)
      - at most -24
      - -32.4
@@ -256,15 +257,15 @@ the same worst figures. The data record is from ``make record`` on commit b837e7
      - -33.0
      - yes
      - extracted core
-     - CI 7e9f88f
+     - CI 80e2ccd
    * - ripple_spurs (dBc, 20 mV at 812.5 kHz on VDDA)
      - at most -30
-     - -35.6
-     - -30.7
-     - -39.6
+     - -35.8
+     - -30.8
+     - -39.8
      - yes
      - extracted core
-     - CI 7e9f88f
+     - CI 80e2ccd
    * - amplitude (mV peak differential)
      - at least 10
      - 22.3
@@ -272,15 +273,15 @@ the same worst figures. The data record is from ``make record`` on commit b837e7
      - 34.3
      - yes
      - extracted core
-     - CI 7e9f88f
+     - CI 80e2ccd
    * - power (mW, VDDA, wide range)
      - at most 1.0 at tt
-     - 0.717
-     - 0.528
+     - 0.709
+     - 0.526
      - 1.015
      - yes (tt only)
      - extracted core
-     - CI 7e9f88f
+     - CI 80e2ccd
    * - biquad_stability (deg, wide / narrow)
      - at least 30
      - 38.2 / 38.8
@@ -288,7 +289,7 @@ the same worst figures. The data record is from ``make record`` on commit b837e7
      - 38.6 / 38.8
      - yes
      - schematic
-     - CI 7e9f88f
+     - CI 80e2ccd
    * - cmfb_stability (deg, worst loop, wide / narrow)
      - at least 45
      - 48.5 / 48.2
@@ -296,7 +297,7 @@ the same worst figures. The data record is from ``make record`` on commit b837e7
      - 47.0 / 48.1
      - yes
      - schematic
-     - CI 7e9f88f
+     - CI 80e2ccd
    * - startup (tone periods, worst node, wide / narrow)
      - at most 2
      - 1.87 / 0.27
@@ -304,7 +305,7 @@ the same worst figures. The data record is from ``make record`` on commit b837e7
      - 1.92 / 0.25
      - yes
      - extracted core
-     - CI 7e9f88f
+     - CI 80e2ccd
    * - powerdown_hold (mV above VDDA, ENABLE low)
      - at most 400
      - 311
@@ -312,7 +313,7 @@ the same worst figures. The data record is from ``make record`` on commit b837e7
      - 349
      - yes
      - extracted core
-     - CI 7e9f88f
+     - CI 80e2ccd
    * - iq_phase_sigma_wide (deg, 8 samples, carrier static)
      - at most 1.0
      - 0.74
@@ -320,7 +321,7 @@ the same worst figures. The data record is from ``make record`` on commit b837e7
      -
      - yes
      - extracted core
-     - CI 7e9f88f
+     - CI 80e2ccd
    * - iq_gain_sigma_wide (%, 8 samples, carrier static)
      - at most 1.7
      - 2.89
@@ -328,23 +329,23 @@ the same worst figures. The data record is from ``make record`` on commit b837e7
      -
      - no
      - extracted core
-     - CI 7e9f88f
+     - CI 80e2ccd
    * - sideband_stretch (dBc, stretch)
      - at least 40 at tt
-     - 58.7
+     - 61.9
      -
      -
      - yes
      - extracted core
-     - CI 7e9f88f
+     - CI 80e2ccd
    * - model_agreement (dB, model against transistors, 3 samples)
      - at most 3
-     - 0.634 (samples 0.147, 0.634, 0.358)
+     - 2.08 (samples 0.146, 1.63, 2.08)
      -
      -
      - yes
      - model and extracted core
-     - CI 76628a7
+     - CI 80e2ccd
    * - model_yield (%, 1,000 draws at 30 dBc, stretch)
      - at least 99
      - 96.2
@@ -352,7 +353,7 @@ the same worst figures. The data record is from ``make record`` on commit b837e7
      -
      - no (stretch)
      - model
-     - CI 76628a7
+     - CI 80e2ccd
    * - model data record (instantaneous frequency)
      - none
      - 256 of 256 symbols right in both ranges; worst 59.9 dBc wide, 34.9 dBc narrow
@@ -368,7 +369,7 @@ the same worst figures. The data record is from ``make record`` on commit b837e7
      -
      - yes
      - logic
-     - CI 76628a7
+     - CI 80e2ccd
    * - ctrl_reset (unknown outputs after reset)
      - 0
      - 0
@@ -376,7 +377,7 @@ the same worst figures. The data record is from ``make record`` on commit b837e7
      -
      - yes
      - logic
-     - CI 76628a7
+     - CI 80e2ccd
    * - ctrl_setup_slack (ns, slow and fast corners, 5% derate)
      - at least 0
      - 14.39 (slow 14.39, fast 14.81)
@@ -384,7 +385,7 @@ the same worst figures. The data record is from ``make record`` on commit b837e7
      -
      - yes
      - logic
-     - CI 76628a7
+     - CI 80e2ccd
    * - ctrl_hold_slack (ns, slow and fast corners, 5% derate)
      - at least 0
      - 0.154 (slow 0.614, fast 0.154)
@@ -392,7 +393,7 @@ the same worst figures. The data record is from ``make record`` on commit b837e7
      -
      - yes
      - logic
-     - CI 76628a7
+     - CI 80e2ccd
    * - ctrl_route_violations
      - 0
      - 0
@@ -400,11 +401,11 @@ the same worst figures. The data record is from ``make record`` on commit b837e7
      -
      - yes
      - logic
-     - CI 76628a7
+     - CI 80e2ccd
 
 model_agreement prints the transistor run's floor_dbc beside each sample's error, because an error near the
-floor says nothing about the model. In the development run of commit b837e79 the three samples read the same
-errors as the CI run, with the transistor runs' floors at -53 to -57 dBc and their sidebands well above them. The
+floor says nothing about the model. In the CI run the three transistor runs' floors lay at -53.4 to -58.2 dBc,
+and their images 14 dB or more above them. The
 model's parameters are fitted to a static-carrier baseband run of the same netlist and draw, never to the run it
 is compared with (the model's description gives the fit). model_yield used spreads of 2.91% (Q/I gain) and 0.75 deg
 (phase) from eight static-carrier draws at tt; its worst draw reached 25.9 dBc.
@@ -430,21 +431,25 @@ The figures below are printed by the same runs but held by no row.
      - 0.896 / 1.003
      - 0.8 to 1.2 of the nominal 0.875
    * - floor_dbc (half-integer bins, worse symbol, extracted core)
-     - -57.0
-     - -49.5
-     - -63.8
+     - -57.4
+     - -49.9
+     - -65.2
      - -65 or lower
    * - carrier_dbc (bin at fc, worse symbol, extracted core)
      - -30.1
      - -26.0
-     - -33.8
+     - -33.7
      - none
 
-The eight mismatch samples at tt read 39.1, 38.3, 41.4, 52.3, 29.3, 50.1, 40.7 and 39.7 dBc of sideband
+The eight mismatch samples at tt read 39.2, 38.3, 41.4, 52.4, 29.3, 49.9, 40.7 and 39.8 dBc of sideband
 suppression (worse symbol). The static-carrier baseband runs of the same draws gave I/Q gain errors from -2.2 to
 7.1% and phase errors from -1.1 to 1.1 deg at the Gm drains. The carrier bin of those draws reaches -6.3 dBc.
-A ``signoff sim`` of tx_wide at tt with the eight samples on commit f860d0b, with range_q a register, printed the
-same figures: 58.7 (58.7, 66.4) dBc at tt, the same eight samples to 0.1 dB, -57.0 dBc of floor and 22.3 mV.
+
+Before the carrier was held, the CI run of commit 7e9f88f read the same figures within 0.4 dB and 0.01 mW, except
+the first record's sideband at tt (58.7 dBc, an image below the run's own floor), sideband_wide at ff_hot
+(56.3 dBc) and the floor (-57.0, -49.5 and -63.8 dBc). The model's agreement read 0.634 dB at worst in the CI run of commit
+76628a7. With the held carrier the first record (DATA = 0) of the second and third draws reads 1.63 and 2.08 dB,
+while the second record stays within 0.64 dB. Which side moved more, model or transistors, was not examined.
 
 The drawn core passes DRC in KLayout's and Magic's decks with no error, and LVS matches. Its area is 72,231 um2.
 
@@ -453,23 +458,23 @@ Plots
 
 ``make datasheet-plots RUN=build/signoff/mudtone`` draws the plots below from the folder of a whole sign-off run.
 It also takes several ``signoff sim --out`` folders in RUN, together with CORNERS and PLOTS for the corners and
-plots that they hold, and COMMIT for the commit that the runs simulated. The spectrum, sideband and layout plots
-below were drawn from ``signoff sim`` runs of tx_wide at tt, ss_cold and ff_hot on commit 2ae60cf, without
-mismatch samples, which printed the same figures as the CI run in the results table.
+plots that they hold, and COMMIT for the commit that the runs simulated. The spectrum, sideband and mismatch
+plots below were drawn from the folder of the CI run of commit 80e2ccd in the results table, and the layout plot
+from ``signoff sim`` runs of commit 2ae60cf, whose layout is the one in the tree.
 
 .. figure:: spectrum_corners.png
 
    Output spectrum from fc - 4 fm to fc + 4 fm at each corner, both symbols, relative to each symbol's wanted
-   tone, from the tx_wide runs without ripple of commit 2ae60cf. The dashed line is the sideband row's 30 dBc.
+   tone, from the tx_wide runs without ripple of commit 80e2ccd. The dashed line is the sideband row's 30 dBc.
 
 .. figure:: sideband_corners.png
 
-   Unwanted sideband at each corner and symbol, from the same runs of commit 2ae60cf.
+   Unwanted sideband at each corner and symbol, from the same runs of commit 80e2ccd.
 
 .. figure:: mismatch_draws.png
 
    Sideband suppression of the eight transistor mismatch samples at tt (worse symbol) against the model's 1,000
-   draws, from ``signoff sim`` runs of tx_wide and model_yield at tt on commit f860d0b.
+   draws, from the tx_wide and model_yield runs at tt of the CI run of commit 80e2ccd.
 
 .. figure:: shaper_layout.png
 
@@ -560,24 +565,32 @@ Cost
      - Measured
    * - tx_wide CPU per simulated microsecond, against the first cut (3 us at tt, side by side)
      - 0.5 (aim 0.33)
-     - 0.955
+     - about 0.66 or less (estimate, from 0.955 before the carrier was held)
    * - one tx_wide run (7.45 us, both symbols, extracted core)
      - 8 min of one core
-     - 19 to 21 min of one core with eight runs side by side (CI 7e9f88f); 30 to 35 min of wall time with eight
-       side by side (CI 76628a7); 150 min of wall time with ten runs side by side (``signoff sim`` of
-       commit f860d0b at tt on 2026-12-22)
-   * - the whole CI run of commit 76628a7 on a clean clone, 8 cores, with the model and logic benches
+     - 40 to 43 min of wall time with eight runs side by side (CI 80e2ccd), 174,000 to 188,000 points
+   * - the whole CI run of commit 80e2ccd on a clean clone, 8 cores
      - 40 min
-     - 96.0 min wall, 585.1 min of CPU (user 580.8, sys 4.2)
+     - 129.8 min wall, in two parts (see below), 793.1 min of CPU (user 789.0, sys 4.2)
    * - the same on two cores (estimate, not measured)
      - 120 min
-     - about 290 min
+     - about 400 min
 
-In the run of 7e9f88f the 14 tx_wide runs (three corners, three ripple runs and eight mismatch samples) took about
-250 of the 264 CPU minutes. The run of 76628a7 adds the three whole-circuit runs of model_agreement, which start only
-after the first sixteen. The CPU of a run depends strongly on the machine's load and on how many runs share it, so
-the bench time-outs are set at twice the slowest runs measured. The levers measured so far, among them a carrier
-held static until shortly before READY, are in the note on the tx_wide CPU time.
+tx_wide holds the carrier static until a tone period before READY, and lets the step grow to 1 ns until then. Its
+runs take about half the points of the deck that ran the carrier from the start (184,877 against 355,988 at tt).
+The seventeen whole-circuit runs (three corners, three ripple runs, eight mismatch samples and the three of
+model_agreement) still fill three waves of about 42 minutes on eight cores. The same deck took 44 minutes with five
+runs side by side on this machine. The CPU of a run depends strongly on the machine: the deck before took 30 to 35
+minutes with eight side by side in the CI run of 76628a7, about 2.4 times faster per point than on the day of the
+run above. The bench time-outs are twice the slowest runs measured. The levers measured so far are in the note on
+the tx_wide CPU time.
+
+The CI run's last step, the shaper's sign-off, stopped with SIGNOFF ERROR, because an earlier run that had been
+stopped in the same path had left a build/signoff/shaper folder there. The shaper's ``signoff run`` was then made
+alone on the same clone after that folder was removed, and passed in 174 s (499.9 s of CPU). The wall time above
+adds the two parts. CI now runs signoff with one job more than the cores, which that run did not. On eight cores
+that should turn the three waves into two, about 100 minutes at the speed of that day, an estimate that no run has
+checked.
 
 Known limits
 ------------
@@ -591,9 +604,9 @@ These items of the specification and the plan are open. Each stands in the pendi
 - The carrier bin reads -30.1 dBc at tt and reaches -6.3 dBc in the mismatch draws, against the plan's carrier
   budget. The static-carrier baseband runs of the same draws show only 0.4 to 3.5 uA of DC at the Gm drains, so
   the leak arises with the carrier running. Its cause has not been found.
-- The half-integer floor of the tx_wide spectrum is -57.0 dBc at tt, -49.5 at ss_cold and -63.8 at ff_hot against
-  the plan's -65 dBc. A reference run at reltol 1e-4 read the same floor, so it is settling of the circuit.
-- ripple_spurs is met at ss_cold with 0.7 dB to spare, against a design target of -40 dBc.
+- The half-integer floor of the tx_wide spectrum is -57.4 dBc at tt and -49.9 at ss_cold against the plan's
+  -65 dBc, which ff_hot meets (-65.2). A reference run at reltol 1e-4 read the same floor, so it is settling of the circuit.
+- ripple_spurs is met at ss_cold with 0.8 dB to spare, against a design target of -40 dBc.
 - The output amplitude at ss_cold is 12.9 mV, which meets the row's 10 mV but misses the plan's 13 mV budget.
 - The narrow-range f0 at ss_cold is 0.797 of its typical value, just outside the 0.8 to 1.2 budget.
 - The mixer switch drive at ff_hot was 0.17 V against the 0.2 V budget in the first cut and has not been measured
@@ -603,7 +616,8 @@ These items of the specification and the plan are open. Each stands in the pendi
 - The phase margins come from schematic copies of the shaper path, and only f0 from the extracted core.
 - Start-up misses 2 tone periods at the ff_cold crossing (2.09) and after a supply ramp (2.31), and the crossings
   have not been run on the current netlist.
-- tx_wide takes 0.955 of the first cut's CPU per simulated microsecond against the 0.5 target. The clean-clone CI
-  run of 76628a7 took 96.0 minutes on 8 cores against the 40-minute budget, and would take about 290 minutes on two
-  cores against the 120 that CI allows. This has not been measured on two cores.
+- tx_wide takes about 0.66 of the first cut's CPU per simulated microsecond or less, an estimate, against the 0.5
+  target. The clean-clone CI run of 80e2ccd took 129.8 minutes on 8 cores against the 40-minute budget, and would
+  take about 400 minutes on two cores at the same speed against the 120 that CI allows. This has not been
+  measured on two cores.
 - model_yield, a stretch row, reads 96.2% against 99%. It follows the Q/I gain spread above.

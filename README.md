@@ -22,13 +22,11 @@ range at 81.25 kHz for 300 kHz channels. Nothing is trimmed.
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit 7e9f88f (`signoff run` of both configurations). In
-every bench of `signoff/mudtone.toml` the shaper is the extracted core (Magic's capacitance extraction with its
-fingers merged, `build/merged/shaper.spice`) and every other block is a schematic, all as transistors, with the
-logic in Icarus. The model's rows, and the logic's below, come from the later clean-clone CI run of commit 76628a7,
-which added the model and the logic's benches and made the logic's range_q a register; the tt runs of that change
-are compared below. The corners are tt (1.8 V,
-27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Where a row
+The figures below are from the clean-clone CI run of commit 80e2ccd (`signoff run` of both configurations, the
+shaper's made apart on the same clone as told under Cost), in which tx_wide holds the carrier static until a tone period before READY. In every bench of `signoff/mudtone.toml`
+the shaper is the extracted core (Magic's capacitance extraction with its fingers merged,
+`build/merged/shaper.spice`) and every other block is a schematic, all as transistors, with the logic in Icarus.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Where a row
 names both symbols, tx_wide carries them in one run and the row takes the worse; the figures for DATA = 0 and
 DATA = 1 follow in brackets. The datasheet (`doc/datasheet.rst`) holds the same table with the source and run of
 every figure, the crossings, the plots at each corner and the known limits.
@@ -36,25 +34,25 @@ every figure, the crossings, the plots at each corner and the known limits.
 | Row | Limit | tt | ss_cold | ff_hot | Met |
 |---|---|---|---|---|---|
 | function_tt, function (tone_ok) | 1 | 1 | 1 | 1 | yes |
-| sideband_wide (dBc, extracted core) | at least 30 | 58.7 (58.7, 66.4) | 56.0 (59.5, 56.0) | 56.3 (56.3, 60.9) | yes |
+| sideband_wide (dBc, extracted core) | at least 30 | 61.9 (61.9, 66.3) | 56.0 (59.9, 56.0) | 58.0 (58.0, 60.9) | yes |
 | sideband_mismatch (dBc, worst of 8 samples, extracted core) | at least 26 | 29.3 | | | yes |
 | narrow_suppression (dB, extracted core) | at least 30 | 61.0 | 59.5 | 62.7 | yes |
-| spur_3fm (dBc) | at most -24 | -33.7 | -32.4 | -33.8 | yes |
+| spur_3fm (dBc) | at most -24 | -33.7 | -32.5 | -33.8 | yes |
 | spur_3fm_narrow (dBc) | at most -24 | -32.4 | -31.2 | -33.0 | yes |
-| ripple_spurs (dBc, 20 mV at 812.5 kHz) | at most -30 | -35.6 | -30.7 | -39.6 | yes, 0.7 dB to spare at ss_cold |
+| ripple_spurs (dBc, 20 mV at 812.5 kHz) | at most -30 | -35.8 | -30.8 | -39.8 | yes, 0.8 dB to spare at ss_cold |
 | amplitude (mV peak differential) | at least 10 | 22.3 | 12.9 | 34.3 | yes |
-| power (mW, VDDA, wide) | at most 1.0 at tt | 0.717 | 0.528 | 1.015 | yes (tt only) |
+| power (mW, VDDA, wide) | at most 1.0 at tt | 0.709 | 0.526 | 1.015 | yes (tt only) |
 | biquad_stability (deg, wide / narrow) | at least 30 | 38.2 / 38.8 | 37.8 / 38.9 | 38.6 / 38.8 | yes |
 | cmfb_stability (deg, worst loop, wide / narrow) | at least 45 | 48.5 / 48.2 | 55.9 / 48.1 | 47.0 / 48.1 | yes |
 | startup (tone periods, worst node, wide / narrow) | at most 2 | 1.87 / 0.27 | 1.85 / 0.30 | 1.92 / 0.25 | yes |
 | powerdown_hold (mV above VDDA, ENABLE low) | at most 400 | 311 | 273 | 349 | yes |
 | iq_phase_sigma_wide (deg, 8 samples, carrier static) | at most 1.0 | 0.74 | | | yes |
 | iq_gain_sigma_wide (%, 8 samples, carrier static) | at most 1.7 | 2.89 | | | no |
-| sideband_stretch (dBc, stretch) | at least 40 at tt | 58.7 | | | yes |
-| model_agreement (dB, model against transistors, worst of 3 samples; CI 76628a7) | at most 3 | 0.634 (0.147, 0.634, 0.358) | | | yes |
-| model_yield (%, 1,000 model draws reaching 30 dBc, stretch; CI 76628a7) | at least 99 | 96.2 | | | no (stretch) |
+| sideband_stretch (dBc, stretch) | at least 40 at tt | 61.9 | | | yes |
+| model_agreement (dB, model against transistors, worst of 3 samples) | at most 3 | 2.08 (0.146, 1.63, 2.08) | | | yes |
+| model_yield (%, 1,000 model draws reaching 30 dBc, stretch) | at least 99 | 96.2 | | | no (stretch) |
 
-The logic's rows come from the clean-clone CI run of commit 76628a7. The flow times the routed logic at its own slow
+The logic's rows come from the same run. The flow times the routed logic at its own slow
 and fast corners, and each row takes the worse of the two; the split between the corners is from `signoff sim` runs
 of ctrl_flow on commit 4a160a2, which printed the same worst figures.
 
@@ -69,20 +67,24 @@ of ctrl_flow on commit 4a160a2, which printed the same worst figures.
 With the planted fault that inverts the data bit into sel, the same bench reads 34,868 failed checks. The startup
 run at tt on the same logic reads 1.87 tone periods (wide) and 0.27 (narrow), as before the change of range_q.
 
-Figures that no row holds, from the CI run of 7e9f88f:
+Figures that no row holds, from the same run:
 
 | Figure | tt | ss_cold | ff_hot | Budget |
 |---|---|---|---|---|
 | f0/fm (loops, wide / narrow, extracted core) | 0.822 / 0.839 | 0.735 / 0.669 | 0.896 / 1.003 | 0.8 to 1.2 of the nominal 0.875 |
-| floor_dbc (half-integer bins, worse symbol) | -57.0 | -49.5 | -63.8 | -65 or lower |
-| carrier_dbc (bin at fc, worse symbol) | -30.1 | -26.0 | -33.8 | datasheet figure |
+| floor_dbc (half-integer bins, worse symbol) | -57.4 | -49.9 | -65.2 | -65 or lower |
+| carrier_dbc (bin at fc, worse symbol) | -30.1 | -26.0 | -33.7 | datasheet figure |
 
-The eight mismatch samples read 39.1, 38.3, 41.4, 52.3, 29.3, 50.1, 40.7 and 39.7 dBc (worse symbol). The
+The eight mismatch samples read 39.2, 38.3, 41.4, 52.4, 29.3, 49.9, 40.7 and 39.8 dBc (worse symbol). The
 static-carrier baseband runs of the same draws gave I/Q gain errors from -2.2 to 7.1% and phase errors from -1.1 to
-1.1 deg at the Gm drains. The carrier bin of those draws reaches -6.3 dBc, which is not understood yet.
-A `signoff sim` of tx_wide at tt with the eight samples on commit f860d0b, with range_q a register, printed the same
-figures: 58.7 (58.7, 66.4) dBc at tt, the same eight samples to 0.1 dB, -57.0 dBc of floor and 22.3 mV. The mismatch samples against the model's
-1,000 draws are plotted in `doc/mismatch_draws.png`, from the same run and a `signoff sim` of model_yield.
+1.1 deg at the Gm drains. The carrier bin of those draws reaches -6.3 dBc, which is not understood yet. The mismatch
+samples against the model's 1,000 draws are plotted in `doc/mismatch_draws.png`, from the same run.
+
+Before the carrier was held, the CI run of commit 7e9f88f read the same figures within 0.4 dB and 0.01 mW, except
+the first record's sideband at tt (58.7 dBc, an image below the run's own floor), sideband_wide at ff_hot (56.3 dBc)
+and the floor (-57.0, -49.5 and -63.8 dBc). The model's agreement read 0.634 dB at worst in the CI run of commit 76628a7.
+With the held carrier the first record (DATA = 0) of the second and third draws reads 1.63 and 2.08 dB, while
+the second record stays within 0.64 dB. Which side moved more, model or transistors, was not examined.
 
 The output spectrum of the tt run (both records) is plotted in `doc/spectrum_tx_wide.png`. The power-down
 excursion is a spike on DUMP at the first carrier edge. In powerdown runs of commit cb16c9f, with the same hold
@@ -210,16 +212,24 @@ the pending list.
 
 | Item | Budget | Measured |
 |---|---|---|
-| tx_wide CPU per simulated microsecond against the first cut (3 us at tt, side by side, ngspice's own count) | 0.5 (aim 0.33) | 0.955 |
-| one tx_wide run (7.45 us, both symbols, extracted core) | 8 min of one core | 30 to 35 min of wall time with eight runs side by side in the clean-clone run of 76628a7 (19 to 21 min of one core in the run of 7e9f88f, with the same deck on this machine); a `signoff sim` of commit f860d0b at tt on 2026-12-22, ten runs side by side, took 150 min of wall time (the slowest of the ten) |
-| the whole `.ci/run` on a clean clone of commit 76628a7 (CI=true, empty HOME), 8 cores, with the model and logic benches | 40 min | 96.0 min wall; 585.1 min of CPU (user 580.8, sys 4.2) |
-| the same on two cores (estimate, not measured) | 120 min | about 290 min: the CPU total over two cores, if each run costs what it did here |
+| tx_wide CPU per simulated microsecond against the first cut (3 us at tt, side by side, ngspice's own count) | 0.5 (aim 0.33) | about 0.66 or less (estimate, from 0.955 before the carrier was held) |
+| one tx_wide run (7.45 us, both symbols, extracted core) | 8 min of one core | 40 to 43 min of wall time with eight runs side by side in the clean-clone run of 80e2ccd, 174,000 to 188,000 points |
+| the whole `.ci/run` on a clean clone of commit 80e2ccd (CI=true, empty HOME), 8 cores | 40 min | 129.8 min wall, in two parts (see below); 793.1 min of CPU (user 789.0, sys 4.2) |
+| the same on two cores (estimate, not measured) | 120 min | about 400 min: the CPU total over two cores, if each run costs what it did here |
 
-The whole-circuit transient is where the time goes. In the run of 7e9f88f, 14 tx_wide runs (three corners, three
-ripple runs and eight mismatch samples) took about 250 of the 264 CPU minutes. The run of 76628a7 adds the three
-whole-circuit runs of model_agreement, which start only after the first sixteen. A run takes about 356,000 time points, because ngspice
-restarts at a tenth of the step after each of the eight carrier-source breakpoints in every carrier period, and 83%
-of its time is spent evaluating the device models. The CPU of a run depends strongly on how many run beside it: the
-3 us comparison, with about ten simulations on the machine, took 6.3 minutes of CPU per simulated microsecond, and
-the CI runs, eight at a time, 2.7. The levers measured so far are in the note on the tx_wide CPU time in
-`doc/notes/`, among them a carrier held static until shortly before READY (at least 11 to 16% less wall time, not taken). The bench time-outs are twice the slowest runs measured. The two-core case is therefore at risk, and it is in the pending list with the CPU target.
+The whole-circuit transient is where the time goes. tx_wide holds the carrier static until a tone period before
+READY and lets the step grow to 1 ns until then, which halves its points (184,877 against 355,988 at tt). Once the
+carrier runs, ngspice restarts at a tenth of the step after each of the eight carrier-source breakpoints in every
+carrier period. The seventeen whole-circuit runs (three corners, three ripple runs, eight mismatch samples and the
+three of model_agreement) fill three waves of about 42 minutes on eight cores. The CPU of a run depends strongly on
+the machine: the deck before took 30 to 35 minutes with eight side by side in the clean-clone run of 76628a7, about
+2.4 times faster per point than on the day of the run above. The levers measured so far are in the note on the
+tx_wide CPU time in `doc/notes/`. The bench time-outs are twice the slowest runs measured. The two-core case is
+still at risk, and it is in the pending list with the CPU target.
+
+That run stopped its last step, the shaper's sign-off, with SIGNOFF ERROR, because an earlier run of .ci/run that had
+been stopped in the same path had left a build/signoff/shaper folder there. The shaper's `signoff run` was then
+made alone on the same clone after that folder was removed, and passed in 174 s (499.9 s of CPU). Everything before
+the shaper's step took 7,612 s. The .ci/run in the tree runs signoff with one job more than the cores, which this
+run did not. On eight cores that should turn the three waves into two, about 100 minutes at this
+machine's speed on that day, an estimate that no run has checked.
