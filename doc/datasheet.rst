@@ -589,8 +589,9 @@ The CI run's last step, the shaper's sign-off, stopped with SIGNOFF ERROR, becau
 stopped in the same path had left a build/signoff/shaper folder there. The shaper's ``signoff run`` was then made
 alone on the same clone after that folder was removed, and passed in 174 s (499.9 s of CPU). The wall time above
 adds the two parts. CI now runs signoff with one job more than the cores, which that run did not. On eight cores
-that should turn the three waves into two, about 100 minutes at the speed of that day, an estimate that no run has
-checked.
+that turns the three waves into two. A clean clone of commit 0f94f09 started nine tx_wide runs at once, and they
+had not finished after 52 minutes of wall time (46 minutes of CPU each), against 42 minutes for eight side by side
+in the run above. That run was stopped there, so two waves would take 105 minutes or more on this machine that day.
 
 Known limits
 ------------
