@@ -35,14 +35,78 @@ cload_in OUTN_I 0 0.5p
 cload_qp OUTP_Q 0 0.5p
 cload_qn OUTN_Q 0 0.5p
 
-.save v(READY) i(vsip) i(vsin) i(vsqp) i(vsqn)
+.save v(READY) i(vsip) i(vsin) i(vsqp) i(vsqn) v(VDDD) v(OUTP_I)
+.save v(dip) v(xchain.mip) v(dqp) v(xchain.mqp) v(xchain.vi2p) v(xchain.vi2n) v(xchain.gip) v(xchain.gin) v(xchain.vq2p) v(xchain.vq2n) v(xchain.gqp) v(xchain.gqn)
+.save @m.xmixer_i.xip_outp.msky130_fd_pr__nfet_01v8_lvt[vth]
+.save @m.xchain.xgm_i.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xchain.xgm_i.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save @m.xchain.xgm_q.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xchain.xgm_q.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save @m.xchain.xgm_i.xmc.msky130_fd_pr__nfet_01v8[vds] @m.xchain.xgm_i.xmc.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xchain.xgm_i.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xchain.xgm_i.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 
 .csparam tstop={tfirst + 9.3*tbb}
 .csparam tmax={tbb/600}
+.csparam tbb={tbb}
 
 .control
 * ready about 7 tone periods after the first bbi edge, then a two-period record with margin
 tran $&tmax $&tstop 0 $&tmax
-write shaper_narrow.raw v(READY) i(vsip) i(vsin) i(vsqp) i(vsqn)
+write shaper_narrow.raw v(READY) i(vsip) i(vsin) i(vsqp) i(vsqn) v(xchain.vi2p) v(xchain.vi2n) v(xchain.gip) v(xchain.gin) v(xchain.vq2p) v(xchain.vq2n) v(xchain.gqp) v(xchain.gqn)
+
+* last two tone periods
+let t2 = tstop
+let t1 = tstop - 2*tbb
+let wt = 2*pi*time/tbb
+let idiff = i(vsip) - i(vsin)
+let qdiff = i(vsqp) - i(vsqn)
+let ic = idiff*cos(wt)
+let is = idiff*sin(wt)
+let qc = qdiff*cos(wt)
+let qs = qdiff*sin(wt)
+meas tran i_dc avg idiff from=$&t1 to=$&t2
+meas tran q_dc avg qdiff from=$&t1 to=$&t2
+meas tran i_c integ ic from=$&t1 to=$&t2
+meas tran i_s integ is from=$&t1 to=$&t2
+meas tran q_c integ qc from=$&t1 to=$&t2
+meas tran q_s integ qs from=$&t1 to=$&t2
+
+* Each path's DC against its tone gives that path's share of the carrier at the mixer output, and
+* the swap flips only the sign of Q's share, so both symbols carry the same carrier.
+let i_amp = (sqrt(i_c^2 + i_s^2))/tbb
+let q_amp = (sqrt(q_c^2 + q_s^2))/tbb
+let carrier = sqrt(i_dc^2 + q_dc^2)/((i_amp + q_amp)/2)
+let carrier_est_dbc = 20*log10(carrier)
+let dc_i_pct = 100*i_dc/i_amp
+let dc_q_pct = 100*q_dc/q_amp
+
+* mixer switch drive, VDDD - V(OUT) - VT of the on switch, whose p-well sits on dump
+let drive = v(VDDD) - v(OUTP_I) - @m.xmixer_i.xip_outp.msky130_fd_pr__nfet_01v8_lvt[vth]
+meas tran drive_min min drive from=$&t1 to=$&t2
+let switch_drive_mv = 1000*drive_min
+
+* headroom of the Gm stage and the drop of the on mux switches
+let pair_i = @m.xchain.xgm_i.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xchain.xgm_i.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let pair_q = @m.xchain.xgm_q.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xchain.xgm_q.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let casc = @m.xchain.xgm_i.xmc.msky130_fd_pr__nfet_01v8[vds] - @m.xchain.xgm_i.xmc.msky130_fd_pr__nfet_01v8[vdsat]
+let tail = @m.xchain.xgm_i.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xchain.xgm_i.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let drop_i = v(dip) - v(xchain.mip)
+let drop_q = v(dqp) - v(xchain.mqp)
+meas tran pair_i_min min pair_i from=$&t1 to=$&t2
+meas tran pair_q_min min pair_q from=$&t1 to=$&t2
+meas tran casc_min min casc from=$&t1 to=$&t2
+meas tran tail_min min tail from=$&t1 to=$&t2
+meas tran drop_i_max max drop_i from=$&t1 to=$&t2
+meas tran drop_q_max max drop_q from=$&t1 to=$&t2
+let pair_margin_mv = 1000*min(pair_i_min, pair_q_min)
+let cascode_margin_mv = 1000*casc_min
+let tail_margin_mv = 1000*tail_min
+let mux_drop_mv = 1000*max(drop_i_max, drop_q_max)
+echo carrier_est_dbc = $&carrier_est_dbc
+echo dc_i_pct = $&dc_i_pct
+echo dc_q_pct = $&dc_q_pct
+echo switch_drive_mv = $&switch_drive_mv
+echo pair_margin_mv = $&pair_margin_mv
+echo cascode_margin_mv = $&cascode_margin_mv
+echo tail_margin_mv = $&tail_margin_mv
+echo mux_drop_mv = $&mux_drop_mv
 .endc
 .end

@@ -8,15 +8,17 @@ xctrl clk_bb en_d data_d range_d sel_l clamp_l run_l rng_l ready_l ctrl_logic vd
 * bias
 * Both paths share one ish line and one isq line, so the mirror outputs' mismatch is common to
 * I and Q and only the shaper's own tails and steer devices set the I/Q error.
-xbias VDDA VSS IBIAS en enb rng rngb VCM VBGM ish ish isq isq igm_i igm_q bias
+xbias VDDA VSS IBIAS en enb rng rngb VCM VBGM ish ish isq isq gmt gmc bias
 
-* sign swap, coupling and gm stages
-xmux_i VCM vi2p vi2n VSS VDDD mip min mux
-xmux_q VCM vq2p vq2n sel selb mqp mqn mux
-xcoupler_i VDDA VSS VBGM mip min clamp clampb gip gin coupler
-xcoupler_q VDDA VSS VBGM mqp mqn clamp clampb gqp gqn coupler
-xgm_i VDDA VSS gip gin igm_i dip din gm
-xgm_q VDDA VSS gqp gqn igm_q dqp dqn gm
+* coupling and gm stages
+xcoupler_i VDDA VSS VBGM vi2p vi2n clamp clampb gip gin coupler
+xcoupler_q VDDA VSS VBGM vq2p vq2n clamp clampb gqp gqn coupler
+xgm_i VDDA VSS gip gin gmt gmc mip min gm
+xgm_q VDDA VSS gqp gqn gmt gmc mqp mqn gm
+
+* sign swap on the drain currents, with a fixed copy on I for equal drain loads
+xmux_i mip min VSS VDDD dip din mux
+xmux_q mqp mqn sel selb dqp dqn mux
 
 * sine shapers, last
 xshaper VDDA VSS bb_i bb_ib bb_q bb_qb run runb rng VCM ish ish isq isq vi2p vi2n vq2p vq2n shaper
@@ -34,6 +36,8 @@ cw_gip gip VSS 5f
 cw_gin gin VSS 5f
 cw_gqp gqp VSS 5f
 cw_gqn gqn VSS 5f
+cw_gmt gmt VSS 20f
+cw_gmc gmc VSS 20f
 cw_vcm VCM VSS 50f
 cw_vbgm VBGM VSS 30f
 .ends mudtone_baseband

@@ -1,5 +1,5 @@
 * bias
-.subckt bias VDDA VSS IBIAS en enb rng rngb VCM VBGM ish_i ish_q isq_i isq_q igm_i igm_q
+.subckt bias VDDA VSS IBIAS en enb rng rngb VCM VBGM ish_i ish_q isq_i isq_q gmt gmc
 
 * input diode and nmos sinks, 2 uA each
 xn0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -39,11 +39,16 @@ xpqb3 bqb vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=2 mult=2 ad=0.29 as=0.
 xsqb cqb rngb bqb VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcqb isq_q vbpc cqb VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* igm outputs, 20 units
+* gm tail reference, one for both stages so that the I and Q tails differ only by their own devices
+* the drop across xrg sets the vds of xmtr and of the tails near 0.2 V
 xpig cig vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcig igm_i vbpc cig VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpqg cqg vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcqg igm_q vbpc cqg VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcig gmc vbpc cig VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrg gmc gmt VSS sky130_fd_pr__res_high_po_0p35 l=20
+xmcr gmt gmc r0 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmtr r0 gmt VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* power-down pull-down on the gm tail line
+xng gmt enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * VBGM replica chain, one finger of the Gm pair at 1/40 of its current on top of the PTAT drop across xrl
 * xpx has no cascode because node x comes within 0.1 V of VDDA at ss_cold

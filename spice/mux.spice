@@ -1,11 +1,15 @@
 * mux
-.subckt mux VCM inp inn sel selb outp outn
+.subckt mux inp inn sel selb outp outn
+
+* Each well sits on the Gm drain side, below the mixer side by the drop. The slight forward bias
+* lowers the threshold, and at ss_cold the switch sees barely more than its threshold (VSG near
+* 0.6 V), so w=60 keeps the drop near 0.1 V there. The junctions stay under 0.15 V of forward bias.
 
 * straight pair, on while sel is low
-xsp outp sel inp VCM sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsn outn sel inn VCM sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsp inp sel outp inp sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xsn inn sel outn inn sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * crossed pair, on while selb is low
-xcp outn selb inp VCM sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcn outp selb inn VCM sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp inp selb outn inp sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xcn inn selb outp inn sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
 .ends mux
