@@ -35,7 +35,7 @@ cload_in OUTN_I 0 0.5p
 cload_qp OUTP_Q 0 0.5p
 cload_qn OUTN_Q 0 0.5p
 
-.save v(READY) i(vsip) i(vsin) i(vsqp) i(vsqn) v(VDDD) v(OUTP_I)
+.save v(READY) i(vsip) i(vsin) i(vsqp) i(vsqn) v(VDDA) v(VDDD) v(OUTP_I) v(dip_m)
 .save v(dip) v(xchain.mip) v(dqp) v(xchain.mqp) v(xchain.vi2p) v(xchain.vi2n) v(xchain.gip) v(xchain.gin) v(xchain.vq2p) v(xchain.vq2n) v(xchain.gqp) v(xchain.gqn)
 .save @m.xmixer_i.xip_outp.msky130_fd_pr__nfet_01v8_lvt[vth]
 .save @m.xchain.xgm_i.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xchain.xgm_i.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -79,9 +79,13 @@ let dc_i_pct = 100*i_dc/i_amp
 let dc_q_pct = 100*q_dc/q_amp
 
 * mixer switch drive, VDDD - V(OUT) - VT of the on switch, whose p-well sits on dump
+* The lowest value includes the tone on OUTP_I, which is larger here at baseband than at the
+* carrier, where the output capacitance shunts the summer.
 let drive = v(VDDD) - v(OUTP_I) - @m.xmixer_i.xip_outp.msky130_fd_pr__nfet_01v8_lvt[vth]
+meas tran drive_avg avg drive from=$&t1 to=$&t2
 meas tran drive_min min drive from=$&t1 to=$&t2
-let switch_drive_mv = 1000*drive_min
+let switch_drive_mv = 1000*drive_avg
+let switch_drive_min_mv = 1000*drive_min
 
 * headroom of the Gm stage and the drop of the on mux switches
 let pair_i = @m.xchain.xgm_i.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xchain.xgm_i.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -96,6 +100,14 @@ meas tran casc_min min casc from=$&t1 to=$&t2
 meas tran tail_min min tail from=$&t1 to=$&t2
 meas tran drop_i_max max drop_i from=$&t1 to=$&t2
 meas tran drop_q_max max drop_q from=$&t1 to=$&t2
+let summer_v = v(VDDA) - v(OUTP_I)
+let mixer_v = v(OUTP_I) - v(dip_m)
+meas tran summer_avg avg summer_v from=$&t1 to=$&t2
+meas tran mixer_avg avg mixer_v from=$&t1 to=$&t2
+meas tran drain_avg avg v(xchain.mip) from=$&t1 to=$&t2
+let summer_vsg_mv = 1000*summer_avg
+let mixer_drop_mv = 1000*mixer_avg
+let gm_drain_mv = 1000*drain_avg
 let pair_margin_mv = 1000*min(pair_i_min, pair_q_min)
 let cascode_margin_mv = 1000*casc_min
 let tail_margin_mv = 1000*tail_min
@@ -104,9 +116,13 @@ echo carrier_est_dbc = $&carrier_est_dbc
 echo dc_i_pct = $&dc_i_pct
 echo dc_q_pct = $&dc_q_pct
 echo switch_drive_mv = $&switch_drive_mv
+echo switch_drive_min_mv = $&switch_drive_min_mv
 echo pair_margin_mv = $&pair_margin_mv
 echo cascode_margin_mv = $&cascode_margin_mv
 echo tail_margin_mv = $&tail_margin_mv
 echo mux_drop_mv = $&mux_drop_mv
+echo summer_vsg_mv = $&summer_vsg_mv
+echo mixer_drop_mv = $&mixer_drop_mv
+echo gm_drain_mv = $&gm_drain_mv
 .endc
 .end

@@ -40,12 +40,13 @@ xsqb cqb rngb bqb VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xcqb isq_q vbpc cqb VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gm tail reference, one for both stages so that the I and Q tails differ only by their own devices
+* 40 units into a two-unit diode, so that each tail's 16 units charge as fast as with a reference apiece
 * the drop across xrg sets the vds of xmtr and of the tails near 0.2 V
-xpig cig vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcig gmc vbpc cig VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrg gmc gmt VSS sky130_fd_pr__res_high_po_0p35 l=20
-xmcr gmt gmc r0 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmtr r0 gmt VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpig cig vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=40 mult=40 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcig gmc vbpc cig VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=40 mult=40 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrg gmc gmt VSS sky130_fd_pr__res_high_po_0p35 l=10
+xmcr gmt gmc r0 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmtr r0 gmt VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 m=2 mult=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * power-down pull-down on the gm tail line
 xng gmt enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -25,21 +25,25 @@ iib 0 IBIAS {ibias}
 rib IBIAS 0 10meg
 cib IBIAS 0 1p
 
-xbias vdda_bias 0 IBIAS en enb rng rngb VCM VBGM ish_i ish_q isq_i isq_q igm_i igm_q bias
+xbias vdda_bias 0 IBIAS en enb rng rngb VCM VBGM ish_i ish_q isq_i isq_q gmt gmc bias
 
 * receiving diodes
 vmish_i ish_i dish_i 0
 vmish_q ish_q dish_q 0
 vmisq_i isq_i disq_i 0
 vmisq_q isq_q disq_q 0
-vmigm_i igm_i digm_i 0
-vmigm_q igm_q digm_q 0
 xdish_i dish_i dish_i 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdish_q dish_q dish_q 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdisq_i disq_i disq_i 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdisq_q disq_q disq_q 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdigm_i digm_i digm_i 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xdigm_q digm_q digm_q 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* both gm tails on the shared line
+vmtail_i VDDA tail_i 0
+vmtail_q VDDA tail_q 0
+xmc_i tail_i gmc t0_i 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=16 mult=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmt_i t0_i gmt 0 0 sky130_fd_pr__nfet_01v8 w=12 l=4 m=16 mult=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmc_q tail_q gmc t0_q 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=16 mult=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmt_q t0_q gmt 0 0 sky130_fd_pr__nfet_01v8 w=12 l=4 m=16 mult=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * VCM load: mux wells and shaper references
 cvcm VCM 0 1p
@@ -57,7 +61,7 @@ cgin gin 0 0.2p
 cgqp gqp 0 0.2p
 cgqn gqn 0 0.2p
 
-.save v(VCM) v(VBGM) v(gqp) v(VDDA) i(vbm) i(vmish_i) i(vmish_q) i(vmisq_i) i(vmisq_q) i(vmigm_i) i(vmigm_q)
+.save v(VCM) v(VBGM) v(gqp) v(VDDA) i(vbm) i(vmish_i) i(vmish_q) i(vmisq_i) i(vmisq_q) i(vmtail_i) i(vmtail_q)
 
 .control
 let ten = 100n
@@ -74,7 +78,7 @@ foreach wide 1 0
   meas tran ibias_dd avg i(vbm) from=$&t9 to=$&tend
   let bias_power_mw = ibias_dd*vdda*1e3
   echo bias_power_mw = $&bias_power_mw
-  foreach name ish_i ish_q isq_i isq_q igm_i igm_q
+  foreach name ish_i ish_q isq_i isq_q tail_i tail_q
     let x = i(vm$name)
     meas tran final avg x from=$&t9 to=$&tend
     let err = abs(x/final - 1)

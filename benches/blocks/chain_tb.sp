@@ -1,4 +1,4 @@
-mudtone baseband chain bench: bias, mux, coupler and gm at one corner
+mudtone baseband chain bench: bias, coupler, gm and mux at one corner
 .include ../../build/kit.spice
 .temp 27
 .param vsup=1.8 tempc=27
@@ -37,19 +37,17 @@ iib 0 IBIAS {ibias}
 rib IBIAS 0 10meg
 cib IBIAS 0 1p
 
-xbias vdda_bias 0 IBIAS en enb rng rngb VCM VBGM ish_i ish_q isq_i isq_q igm_i igm_q bias
+xbias vdda_bias 0 IBIAS en enb rng rngb VCM VBGM ish_i ish_q isq_i isq_q gmt gmc bias
 
 * receiving diodes for the outputs not used here
 vmish_i ish_i dish_i 0
 vmish_q ish_q dish_q 0
 vmisq_i isq_i disq_i 0
 vmisq_q isq_q disq_q 0
-vmigm_i igm_i digm_i 0
 xdish_i dish_i dish_i 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdish_q dish_q dish_q 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdisq_i disq_i disq_i 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdisq_q disq_q disq_q 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdigm_i digm_i digm_i 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * shaper stand-in, 50 mV peak differential on VCM through 10 kohm a side
 evcm vcm_buf 0 VCM 0 1
@@ -58,25 +56,21 @@ vsign sign vcm_buf sin(0 25m {fm} {tclamp} 0 180)
 rsigp sigp inp 10k
 rsign sign inn 10k
 
-xmux VCM inp inn sel selb mp mn mux
-xcpl VDDA 0 VBGM mp mn clamp clampb gp gn coupler
-xgm VDDA 0 gp gn igm_q dp dn gm
+xcpl VDDA 0 VBGM inp inn clamp clampb gp gn coupler
+xgm VDDA 0 gp gn gmt gmc dp dn gm
+xmux dp dn sel selb mp mn mux
 
 * summer stand-in through the mixer's on switch
-vidp dpx dp 0
-vidn dnx dn 0
+vidp dpx mp 0
+vidn dnx mn 0
 xswp outp VDDD dpx outp sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xswn outn VDDD dnx outn sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xldp outp outp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xldn outn outn VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xldp outp outp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xldn outn outn VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
-* mux on-resistance probe, about 1 uA through one straight switch into 1 Mohm
-evcmr vcm_ron 0 VCM 0 1
-xmuxr VCM vcm_ron vcm_ron 0 VDDD ron_p ron_n mux
-rron ron_p 0 1meg
 
-.save v(VDDA) v(VCM) v(VBGM) v(inp) v(inn) v(gp) v(gn) v(dp) v(dn) v(outp) v(vcm_ron) v(ron_p)
-.save i(vidp) i(vidn) i(vbm) i(vmish_i) i(vmish_q) i(vmisq_i) i(vmisq_q) i(vmigm_i)
+.save v(VDDA) v(VCM) v(VBGM) v(inp) v(inn) v(gp) v(gn) v(dp) v(dn) v(outp) v(mp)
+.save i(vidp) i(vidn) i(vbm) i(vmish_i) i(vmish_q) i(vmisq_i) i(vmisq_q)
 .save @m.xgm.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xgm.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xgm.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xgm.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xgm.xmc.msky130_fd_pr__nfet_01v8[vds] @m.xgm.xmc.msky130_fd_pr__nfet_01v8[vdsat]
@@ -144,8 +138,8 @@ meas tran pair_vds min @m.xgm.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] from=$&t1 to
 meas tran tail_vds avg @m.xgm.xmt.msky130_fd_pr__nfet_01v8[vds] from=$&t1 to=$&t2
 
 * static figures
-let ron_v = v(vcm_ron) - v(ron_p)
-meas tran ron_drop avg ron_v from=$&t1 to=$&t2
+let mux_v = v(mp) - v(dp)
+meas tran mux_drop avg mux_v from=$&t1 to=$&t2
 meas tran vcm avg v(VCM) from=$&t1 to=$&t2
 meas tran vbgm avg v(VBGM) from=$&t1 to=$&t2
 meas tran vout avg v(outp) from=$&t1 to=$&t2
@@ -153,7 +147,6 @@ meas tran ibias_dd avg i(vbm) from=$&t1 to=$&t2
 meas tran vdda avg v(VDDA) from=$&t1 to=$&t2
 meas tran ish_i avg i(vmish_i) from=$&t1 to=$&t2
 meas tran isq_i avg i(vmisq_i) from=$&t1 to=$&t2
-meas tran igm_i avg i(vmigm_i) from=$&t1 to=$&t2
 
 echo
 let drain_dc_p_ua = idp_dc*1e6
@@ -163,17 +156,15 @@ let g_ms = a1/v1*1e3
 let hd3_dbc = 20*log10(a3/a1)
 let vid_mv = v1*1e3
 let vgate_mv = g1*1e3
-meas tran ron_v2 avg v(ron_p) from=$&t1 to=$&t2
-let ron_kohm = ron_drop/(ron_v2/1meg)/1e3
+let mux_drop_mv = mux_drop*1e3
 let bias_power_mw = ibias_dd*vdda*1e3
 let sel_phase_deg = ph_b - ph_a
 let sel_gain_db = 20*log10(amp_b/amp_a)
 print drain_dc_p_ua drain_dc_n_ua drain_amp_ua vid_mv vgate_mv g_ms hd3_dbc
 print pair_margin casc_margin tail_margin pair_vds tail_vds vout
-print ron_kohm vcm vbgm bias_power_mw sel_phase_deg sel_gain_db
+print mux_drop_mv vcm vbgm bias_power_mw sel_phase_deg sel_gain_db
 let ish_i_ua = ish_i*1e6
 let isq_i_ua = isq_i*1e6
-let igm_i_ua = igm_i*1e6
-print ish_i_ua isq_i_ua igm_i_ua
+print ish_i_ua isq_i_ua
 .endc
 .end
