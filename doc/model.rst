@@ -3,7 +3,7 @@ Behavioural model
 
 The behavioural model of mudtone (``model/mudtone.va``) is written in Verilog-A for OpenVAF and holds no events, so it runs in ngspice beside the pin drivers of the transistor benches. ``make model`` compiles it to ``build/model/mudtone.osdi``, which a deck loads with ``pre_osdi``.
 
-Each path turns its square-wave input into a sine with a low-pass biquad on two internal nodes and a single pole for the coupler and the Gm input. The multiplexer sets the sign of the Q path from ``SEL``. Each Gm stage is a transconductance with a cubic term in its difference current and a square term in its common-mode current. The mixer splits each of the four drain currents over its four switches by their conductance, which is a smooth function of the carrier phase on each switch gate, and the summer is a conductance from VDDA to each output with the output capacitance beside it. The 0.5 pF load per side stays in the testbench.
+Each path turns its square-wave input into a sine with a low-pass biquad on two internal nodes and a single pole for the coupler and the Gm input. Each Gm stage is a transconductance with a cubic term in its difference current and a square term in its common-mode current. The multiplexer follows the Q stage and sets the sign of its difference current from ``SEL``. The mixer splits each of the four drain currents over its four switches by their conductance, which is a smooth function of the carrier phase on each switch gate, and the summer is a conductance from VDDA to each output with the output capacitance beside it. The 0.5 pF load per side stays in the testbench.
 
 Equations
 ---------
@@ -16,7 +16,7 @@ With the input :math:`u = \tanh((V_{BB} - V_{th,in})/V_{edge,in})` of each path,
    \frac{dV_2}{dt} = \omega_0 V_1, \qquad
    \tau \frac{dV_g}{dt} = V_2 - V_g
 
-and the Gm stage gives :math:`i_d = g_m (v + a_3 v^3) + I_{os}` and :math:`i_{cm} = I_D + g_m a_2 v^2`, with :math:`v = V_g` for I and :math:`v = \pm V_g` for Q. A drain current reaches the output through switch k in the share :math:`g_k/\sum g`, where :math:`g_k = \ln(1 + e^{(V_{LO,k} - V_{th,LO})/V_{edge,LO}})`. The crossed multiplexer state has its own gain and its own pole time constant on the Q path.
+and the Gm stage gives :math:`i_d = g_m (v + a_3 v^3) + I_{os}` and :math:`i_{cm} = I_D + g_m a_2 v^2`, with :math:`v = V_g`. The multiplexer multiplies the Q stage's :math:`i_d`, offset included, by :math:`\pm 1` and leaves its :math:`i_{cm}` alone. A drain current reaches the output through switch k in the share :math:`g_k/\sum g`, where :math:`g_k = \ln(1 + e^{(V_{LO,k} - V_{th,LO})/V_{edge,LO}})`. The crossed multiplexer state has its own gain and its own pole time constant on the Q path.
 
 Parameters
 ----------

@@ -50,7 +50,7 @@ module mudtone(VDDA, VSS, LO0, LO90, LO180, LO270, BBI, BBQ, SEL, OUTP, OUTN);
   parameter real load_threshold = 0.55;
   parameter real output_capacitance = 0.1e-12 from [0:inf);
 
-  real w_i, w_q, u_i, u_q, sign_q, v_i, v_q;
+  real w_i, w_q, u_i, u_q, sign_q, v_i, v_qs, v_qc;
   real id_i, id_q, cm_i, cm_q, ip, in, qp, qn;
   real g0, g90, g180, g270, gsum, s0, s90, s180, s270;
   real to_outp, to_outn;
@@ -83,16 +83,18 @@ module mudtone(VDDA, VSS, LO0, LO90, LO180, LO270, BBI, BBQ, SEL, OUTP, OUTN);
     I(qg) <+ tau_q * ddt(V(qg)) + V(qg) - V(q2);
     I(qc) <+ max(tau_q + crossed_delay, 0) * ddt(V(qc)) + V(qc) - V(q2);
 
-    // multiplexer: Q straight while SEL is low, crossed while high
+    // Gm stages: odd terms in the difference, the square term in the common mode
+    // The multiplexer follows the Q stage, so it swaps the whole difference current, offset included,
+    // and leaves the common mode alone.
     sign_q = tanh((V(SEL, VSS) - sel_threshold) / sel_edge);
     v_i = V(ig);
-    v_q = (1 - sign_q) / 2 * V(qg) - (1 + sign_q) / 2 * (1 + crossed_gain) * V(qc);
-
-    // Gm stages: odd terms in the difference, the square term in the common mode
+    v_qs = V(qg);
+    v_qc = (1 + crossed_gain) * V(qc);
     id_i = gm_i * (v_i + cubic_i * v_i * v_i * v_i) + offset_i;
-    id_q = gm_q * (v_q + cubic_q * v_q * v_q * v_q) + offset_q;
+    id_q = (1 - sign_q) / 2 * (gm_q * (v_qs + cubic_q * v_qs * v_qs * v_qs) + offset_q)
+         - (1 + sign_q) / 2 * (gm_q * (v_qc + cubic_q * v_qc * v_qc * v_qc) + offset_q);
     cm_i = drain_current + gm_i * square_i * v_i * v_i;
-    cm_q = drain_current + gm_q * square_q * v_q * v_q;
+    cm_q = drain_current + gm_q * square_q * ((1 - sign_q) / 2 * v_qs * v_qs + (1 + sign_q) / 2 * v_qc * v_qc);
     ip = cm_i + id_i / 2;
     in = cm_i - id_i / 2;
     qp = cm_q + id_q / 2;
