@@ -29,6 +29,6 @@ With no mismatch, tx_wide read a carrier of -30.1 dBc at tt, -26.0 dBc at ss_col
 
 The DC is already at the Gm gates, while V2 itself has none. The coupler stores V2 at the instant the clamp opens, and the shaper's differential output is still ringing then. It leaves power-down with about -29 mV (ss_cold) or -11 mV (tt) of differential charge, and as the bias comes up that charge rings through the whole clamp interval at roughly the biquad's own frequency (from -42 mV to +11 mV between 2.3 and 3.0 tone periods after the first BBI edge at ss_cold). At ss_cold the clamp switches (VSG near VBGM, about their threshold) take about 36 ns to follow, so the gates also lag V2 by several mV during the ring. Whatever V2 holds at the release stays on the gates for the pseudo-resistors' time constant, which is seconds, and the Gm stage turns it into carrier. ss_cold starts slowest and ff_hot fastest, which gives the order of the corners.
 
-On commit d0c66fc (swap after the Gm stages) the same estimate reads -27.3 dBc at tt, -21.9 dBc at ss_cold and -36.7 dBc at ff_hot, with 1.0 and 1.4 mV of DC on the I and Q gates at tt against a 38.9 mV gate swing. The phase of the ring at the release moves with any change of the start-up, which the lighter load on the bias mirror gate did here. A scratch copy of the same commit with the clamp held one tone period longer (ctrl's clamp count 3, not committed) read -37.6 dBc at tt and -29.6 dBc at ss_cold, which confirms the cause.
+On commit d0c66fc (swap after the Gm stages) the same estimate reads -27.3 dBc at tt, -21.9 dBc at ss_cold and -36.7 dBc at ff_hot, with 1.0 and 1.4 mV of DC on the I and Q gates at tt against a 38.9 mV gate swing. On commit f3090a1 tx_wide read -27.8 dBc at tt, -20.3 dBc at ss_cold and -33.5 dBc at ff_hot, both symbols within 0.1 dB of each other, against estimates of -27.6 and -20.1 dBc at tt and ss_cold. The phase of the ring at the release moves with any change of the start-up, such as the load on the bias mirror gate, which is why ss_cold moved from -26.0 dBc. A scratch copy of the same commit with the clamp held one tone period longer (ctrl's clamp count 3, not committed) read -37.6 dBc at tt and -29.6 dBc at ss_cold, which confirms the cause.
 
 The coupler cannot remove this term, because it must store the shaper's own offset at the release. The fix belongs to the power-down state and the sequencing: the integrators' differential state must be defined (zero) with ENABLE low and settled before the clamp opens, for example by shorting each integrator's outputs while clamp is high and releasing that short a tone period before the coupler's clamp opens. A longer clamp also works but costs a tone period of start-up, and the startup row has none to spare.

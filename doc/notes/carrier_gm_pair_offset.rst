@@ -1,7 +1,7 @@
 Carrier of the mismatch draws
 =============================
 
-With the swap after the Gm stages, each draw's carrier is the DC that each path stores or makes ahead of the mixer, over its tone. shaper_narrow prints that estimate (``carrier_est_dbc``, the root sum of squares of the I and Q ratios), and on commit d0c66fc it agreed with tx_wide within 0.2 dB at tt (-27.3 against -27.5 dBc, both symbols). The eight fixed-seed draws at tt, wide range, read:
+With the swap after the Gm stages, each draw's carrier is the DC that each path stores or makes ahead of the mixer, over its tone. shaper_narrow prints that estimate (``carrier_est_dbc``, the root sum of squares of the I and Q ratios), and it agreed with tx_wide within 0.2 dB at tt on commit d0c66fc (-27.3 against -27.5 dBc) and on commit f3090a1 (-27.6 against -27.8 dBc). The eight fixed-seed draws of commit f3090a1 at tt, wide range, read:
 
 .. list-table::
    :header-rows: 1
@@ -17,36 +17,36 @@ With the swap after the Gm stages, each draw's carrier is the DC that each path 
      - 7
      - 8
    * - I DC / tone (%)
-     - 2.5
-     - -3.7
-     - 0.8
-     - 2.8
-     - 2.5
-     - 4.3
+     - 2.3
+     - -3.3
+     - 0.9
+     - 1.8
+     - 1.8
+     - 4.7
      - 4.0
-     - 5.4
-     - 3.6
+     - 5.6
+     - 3.1
    * - Q DC / tone (%)
      - 3.5
      - 5.8
-     - -2.4
+     - -2.1
      - 4.9
-     - 4.8
-     - 10.4
-     - 3.0
-     - 3.6
-     - 4.3
+     - 3.8
+     - 9.1
+     - 3.4
+     - 4.1
+     - 3.1
    * - Estimate (dBc)
-     - -27.3
-     - -23.2
-     - -32.1
-     - -24.9
-     - -25.3
-     - -19.0
-     - -26.1
-     - -23.7
-     - -25.0
+     - -27.6
+     - -23.5
+     - -33.0
+     - -25.7
+     - -27.6
+     - -19.8
+     - -25.7
+     - -23.1
+     - -27.1
 
-The draws scatter about the nominal term by 2.7% (I) and 3.5% (Q), close to the 3.1% that the Gm pair's 1.2 mV offset sigma gives against the 38.9 mV gate swing at tt. The nominal term, which comes from the clamp release and not from mismatch, adds about 3% to every draw, so draw 5 misses -20 dBc although its own offset would give about -23 dBc alone.
+The draws scatter about the nominal term by 2.8% (I) and 3.1% (Q), close to the 3.1% that the Gm pair's 1.2 mV offset sigma gives against the 38.9 mV gate swing at tt. The nominal term, which comes from the clamp release and not from mismatch, adds about 3% to every draw, so draw 5 misses -20 dBc although its own offset would give about -24 dBc alone.
 
 The pair was not enlarged. Its gate is already about a fifth of the coupler's 1 pF (the gate swing is 0.805 of V2 at tt), so twice the area would cost about 13% of the signal at every corner and take the ss_cold output under the amplitude row's 10 mV, since the current-domain mux already costs 14% there. A larger coupling capacitor would load V2 and move the biquads' f0, which sits at the low end of its budget at ss_cold. Removing the nominal term at the clamp release is the larger lever.
