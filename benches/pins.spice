@@ -34,6 +34,11 @@ vbbi bbi_s 0 pulse(0 {vddd} {tfirst} 1.25n 1.25n {tbb/2 - 1.25n} {tbb})
 vbbq bbq_s 0 pulse(0 {vddd} {tfirst + tbb/4} 1.25n 1.25n {tbb/2 - 1.25n} {tbb})
 * data flips to the other symbol flip_periods tone periods after the first bbi edge
 .param tflip={tfirst + flip_periods*tbb}
+* Sel swaps 2.5 tone periods after data flips. The second record starts settle tone periods after the
+* swap and the two-symbol decks stop at tend, a tenth of a period after that record ends.
+* mudtone_meas.transmitter.SETTLE must hold the same value.
+.param settle=1
+.param tend={tflip + (2.5 + settle + 2.1)*tbb}
 vdata data_s 0 pwl(0 {data*vddd} {tflip} {data*vddd} {tflip + 1.25n} {(1 - data)*vddd})
 vrange range_s 0 {range*vddd}
 * enable rises just before the second bbi edge, so the range synchroniser has seen one edge

@@ -32,10 +32,10 @@ cload_p OUTP 0 0.5p
 cload_n OUTN 0 0.5p
 
 .save v(OUTP) v(OUTN) v(READY) v(VDDA) i(vsense) v(DATA) v(xdut.xbaseband.sel)
-.csparam tstop={tfirst + 12.1*tbb}
+.csparam tstop={tend}
 
 .control
-* two records of two tone periods, one before the swap and one a period after it
+* two records of two tone periods, one before the swap and one settle periods after it
 * the step may grow to 1 ns only while the carrier is static
 tran 100p $&tstop 0 1n
 write tx_wide.raw v(OUTP) v(OUTN) v(READY) v(VDDA) i(vsense) v(DATA) v(xdut.xbaseband.sel)

@@ -2,7 +2,9 @@
 
 from .record import MeasurementError, Record, read_record
 from .spectrum import harmonics, tone_bins
-from .transmitter import TransmitterFigures, TwoSymbolFigures, symbol_records, transmitter_figures, two_symbol_figures
+from .transmitter import (PeriodFigures, TransmitterFigures, TwoSymbolFigures, period_figures, symbol_records,
+                          transmitter_figures, two_symbol_figures)
+from .settling import SettlingRow, settling
 from .baseband import BasebandFigures, baseband_figures, image_rejection_db
 
 __all__ = [
@@ -14,6 +16,10 @@ __all__ = [
     "TransmitterFigures",
     "transmitter_figures",
     "TwoSymbolFigures",
+    "PeriodFigures",
+    "period_figures",
+    "SettlingRow",
+    "settling",
     "symbol_records",
     "two_symbol_figures",
     "BasebandFigures",

@@ -7,11 +7,12 @@ from pathlib import Path
 
 from .baseband import baseband_figures
 from .record import MeasurementError, read_record
+from .settling import settling, settling_lines
 from .transmitter import two_symbol_figures
 
 WIDE_TONE = 1.625e6
 NARROW_TONE = 81.25e3
-RAW_NAMES = {"transmitter": "tx_wide.raw", "baseband": "shaper_narrow.raw"}
+RAW_NAMES = {"transmitter": "tx_wide.raw", "baseband": "shaper_narrow.raw", "settling": "tx_wide.raw"}
 
 
 def parse(argv):
@@ -23,6 +24,9 @@ def parse(argv):
                         "else the wide tone for the transmitter and the narrow one for the baseband)")
     parser.add_argument("--ripple", type=float, help="transmitter: supply ripple of the run in V "
                         "(default: $SIGNOFF_RIPPLE, else the deck's 0)")
+    parser.add_argument("--step", type=int, default=8, help="settling: carrier periods between window starts")
+    parser.add_argument("--last", type=int, help="settling: latest window start in carrier periods "
+                        "(default: the last that the record holds)")
     return parser.parse_args(argv)
 
 
@@ -44,12 +48,14 @@ def main(argv=None):
             if "SIGNOFF_DIR" not in os.environ:
                 raise MeasurementError("no --raw and no SIGNOFF_DIR")
             raw = Path(os.environ["SIGNOFF_DIR"], RAW_NAMES[arguments.kind])
-        wide = environment_number("SIGNOFF_RANGE", None, float(arguments.kind == "transmitter")) > 0.5
+        wide = environment_number("SIGNOFF_RANGE", None, float(arguments.kind != "baseband")) > 0.5
         fm = arguments.fm or (WIDE_TONE if wide else NARROW_TONE)
         record = read_record(raw)
         if arguments.kind == "transmitter":
             ripple = environment_number("SIGNOFF_RIPPLE", arguments.ripple, 0.0)
             lines = two_symbol_figures(record, fm).lines(floor=ripple == 0)
+        elif arguments.kind == "settling":
+            lines = settling_lines(*settling(record, fm, arguments.step, arguments.last))
         else:
             data = int(environment_number("SIGNOFF_DATA", arguments.data))
             lines = baseband_figures(record, data, fm).lines()

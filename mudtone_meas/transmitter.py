@@ -13,7 +13,8 @@ SPAN = 4
 
 # The first record ends GUARD tone periods before the sel swap and must start within
 # START_TOLERANCE of READY. The second starts SETTLE periods after the swap, because the swap
-# charges the Gm coupling capacitors from V2 and the biquad rings down for about a period.
+# charges the Gm coupling capacitors from V2 and the biquad rings down for about a period. The
+# decks' stop time follows the settle parameter of the pin drivers, which must hold the same value.
 GUARD = 0.01
 SETTLE = 1.0
 START_TOLERANCE = 0.05
@@ -47,14 +48,26 @@ class TransmitterFigures:
 
 
 @dataclass
+class PeriodFigures:
+    sideband_dbc: float
+    carrier_dbc: float
+
+
+@dataclass
 class TwoSymbolFigures:
     worst: TransmitterFigures
     symbols: dict
+    first: PeriodFigures = None
 
     def lines(self, floor=False):
         lines = self.worst.lines(floor=floor)
         for data in sorted(self.symbols):
             lines += self.symbols[data].lines(f"_{data}", floor)
+        if self.first is not None:
+            lines += [
+                f"sideband_first_dbc = {self.first.sideband_dbc:.4f}",
+                f"carrier_first_dbc = {self.first.carrier_dbc:.4f}",
+            ]
         return lines
 
 
@@ -116,9 +129,24 @@ def transmitter_figures(record, data, fm, periods=2, start=None, outputs=("v(out
     )
 
 
-def symbol_records(record, fm, periods=2, ready="v(ready)", swap="v(xdut.xbaseband.sel)", data="v(data)"):
-    """Start time and data bit of each record: the first ends at the one swap of sel after READY,
-    the second follows the swap."""
+def period_figures(record, data, fm, start, outputs=("v(outp)", "v(outn)")):
+    """Sideband and carrier of one tone period from start; data 1 wants fc + fm."""
+    if data not in (0, 1):
+        raise MeasurementError(f"data must be 0 or 1, not {data}")
+    bins, _ = output_bins(record, fm, 1, start, outputs)
+    side = 1 if data else -1
+    wanted = bins[CARRIER_RATIO + side]
+    if wanted <= 0:
+        raise MeasurementError("the wanted bin is empty")
+    image = bins[CARRIER_RATIO - side]
+    return PeriodFigures(
+        sideband_dbc=db(wanted / max(image, 1e-30)),
+        carrier_dbc=db(max(bins[CARRIER_RATIO], 1e-30) / wanted),
+    )
+
+
+def swap_time(record, fm, ready="v(ready)", swap="v(xdut.xbaseband.sel)"):
+    """The one swap of sel after READY."""
     ready_at = ready_time(record, ready)
     sel = record.trace(swap)
     level = (float(np.min(sel)) + float(np.max(sel))) / 2
@@ -127,7 +155,14 @@ def symbol_records(record, fm, periods=2, ready="v(ready)", swap="v(xdut.xbaseba
         raise MeasurementError(f"{swap} never swaps after READY")
     if len(flips) > 1:
         raise MeasurementError(f"{swap} swaps {len(flips)} times after READY, not once")
-    swapped_at = flips[0]
+    return ready_at, flips[0]
+
+
+def symbol_records(record, fm, periods=2, ready="v(ready)", swap="v(xdut.xbaseband.sel)", data="v(data)",
+                   settle=SETTLE):
+    """Start time and data bit of each record: the first ends at the one swap of sel after READY,
+    the second starts settle tone periods after the swap."""
+    ready_at, swapped_at = swap_time(record, fm, ready, swap)
 
     first = swapped_at - (GUARD + periods) / fm
     if abs(first - ready_at) > START_TOLERANCE / fm:
@@ -135,7 +170,9 @@ def symbol_records(record, fm, periods=2, ready="v(ready)", swap="v(xdut.xbaseba
             f"{swap} swaps {(swapped_at - ready_at) * fm:.3f} tone periods after READY, "
             f"not at the end of a {periods}-period record from READY"
         )
-    starts = (first, swapped_at + SETTLE / fm)
+    if settle < 0:
+        raise MeasurementError(f"the second record can't start {-settle:g} periods before the swap")
+    starts = (first, swapped_at + settle / fm)
 
     pin = record.trace(data)
     threshold = float(np.max(record.trace(ready))) / 2
@@ -149,11 +186,14 @@ def symbol_records(record, fm, periods=2, ready="v(ready)", swap="v(xdut.xbaseba
     return list(zip(starts, bits))
 
 
-def two_symbol_figures(record, fm, periods=2, **names):
-    """Figures of both records, each locked figure being the worse of the two symbols."""
+def two_symbol_figures(record, fm, periods=2, settle=SETTLE, **names):
+    """Figures of both records, each locked figure being the worse of the two symbols, and the
+    sideband and carrier of the first tone period of the second record."""
     symbols = {}
-    for start, data in symbol_records(record, fm, periods, **names):
+    records = symbol_records(record, fm, periods, settle=settle, **names)
+    for start, data in records:
         symbols[data] = transmitter_figures(record, data, fm, periods, start)
+    first = period_figures(record, records[1][1], fm, records[1][0])
     zero, one = symbols[0], symbols[1]
     worst = TransmitterFigures(
         tone_ok=min(zero.tone_ok, one.tone_ok),
@@ -164,4 +204,4 @@ def two_symbol_figures(record, fm, periods=2, **names):
         amplitude_mv=min(zero.amplitude_mv, one.amplitude_mv),
         power_mw=(zero.power_mw + one.power_mw) / 2,
     )
-    return TwoSymbolFigures(worst, symbols)
+    return TwoSymbolFigures(worst, symbols, first)

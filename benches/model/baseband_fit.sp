@@ -38,7 +38,7 @@ cload_qn OUTN_Q 0 0.5p
 
 .save v(READY) v(VDDA) v(DATA) v(xchain.sel) i(vsip) i(vsin) i(vsqp) i(vsqn) v(OUTP_I) v(OUTN_I) v(OUTP_Q) v(OUTN_Q)
 
-.csparam tstop={tfirst + 12.1*tbb}
+.csparam tstop={tend}
 .csparam tmax={tbb/600}
 
 .control

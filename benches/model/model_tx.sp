@@ -14,7 +14,7 @@ cload_p OUTP 0 0.5p
 cload_n OUTN 0 0.5p
 
 .save v(OUTP) v(OUTN) v(READY) v(VDDA) i(vsense) v(DATA) v(sel)
-.csparam tstop={tfirst + 12.1*tbb}
+.csparam tstop={tend}
 .csparam tmax={tlo/32}
 
 .control
