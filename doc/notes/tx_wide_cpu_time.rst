@@ -92,3 +92,99 @@ Where the time goes now
 -----------------------
 
 In the held deck 97.6% of the points fall after the carrier starts, over 6.1 tone periods: one before READY, two for each record, one for the ringing after the swap and a short tail. The clean-clone CI run of commit 80e2ccd took about 42 min of wall time a run with eight side by side, so its seventeen whole-circuit runs fill three waves on eight cores. The records are two tone periods long because the ripple spur at fm/2 and the floor need half-integer bins. Nominal runs with one-period records would run the carrier for about 4 periods, a third less, but would lose the floor figure that the model's agreement is read against. That change was not made or measured.
+
+Baseline of 23 December 2026
+----------------------------
+
+The tx_wide deck of commit 7984e0c (written by ``signoff sim`` at tt, ripple 0) was run twice by hand side by side, once on the default solver and once with ``.options klu``, each with ``rusage all``. The machine carried three to six other simulations at the time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver
+     - CPU (s)
+     - Accepted points
+     - Rejected points
+     - Newton iterations
+     - Load / factor / solve (s)
+   * - default (Sparse 1.3)
+     - 932 (15.5 min)
+     - 184,877
+     - 19,104
+     - 657,706
+     - 434 / 354 / 53
+   * - KLU
+     - 2,693 (44.9 min), stopped at 6.65 us
+     - 198,912
+     - 33,548
+     - 3,300,759
+     - 1,733 / 610 / 102
+
+The default solver's 15.5 CPU-minutes is today's CPU against which the target of 0.6 is judged. The same deck took 43.9 CPU-minutes with four other copies beside it a day earlier, so a run's CPU on this machine moves by a factor of about three with the load beside it, and every comparison must be made side by side.
+
+KLU found the operating point only by true gmin stepping, spent 16,728 points on the first 0.6 us of power-down where the default solver spent 747, and stopped with a time step too small at 6.65 us, in the second record. It printed no figures. Its first record, cut from the same raw file, agreed with the default solver's within 0.11 dB (sideband 62.05 against 61.94 dBc, spur3 -33.90 against -33.90 dBc, floor -59.10 against -59.16 dBc, carrier -30.12 against -30.07 dBc, amplitude 22.54 against 22.50 mV), with power 2.2% higher (0.728 against 0.712 mW). The second record was not reached, so the whole run's figures were not compared.
+
+Over the first 30 ns with ENABLE low, KLU took 905 points and 41,499 Newton iterations at ss_cold (singular matrix at a drain of the extracted core, dynamic gmin stepping failed, true gmin stepping completed) and 803 points and 40,604 iterations at ff_hot (dynamic gmin stepping completed). The default solver at ss_cold took 85 points and 1,599 iterations over the same 30 ns, after true gmin stepping as well. KLU therefore has no place in the present deck at any corner.
+
+The second record's start
+-------------------------
+
+The second record starts ``settle`` tone periods after sel swaps, a parameter of the pin drivers that the two-symbol decks' stop time follows (``tend``). The measurement's ``SETTLE`` must hold the same value, and a test compares them. Both stay at 1.0 until the settling is measured on the circuit with the swap after the Gm stage. ``python3 -m mudtone_meas settling --raw tx_wide.raw`` prints the sideband and carrier of a one-period window against its start after the swap. Every tx_wide run prints the same two figures for the first tone period of the second record (``sideband_first_dbc``, ``carrier_first_dbc``).
+
+On the default-solver run above (commit 7984e0c, tt) the window read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start after the swap (tone periods)
+     - 0
+     - 0.25
+     - 0.5
+     - 1.0
+     - 1.5
+     - 2.0
+   * - sideband_dbc
+     - 35.0
+     - 42.1
+     - 43.6
+     - 55.8
+     - 70.9
+     - 61.0
+   * - carrier_dbc
+     - -31.8
+     - -29.1
+     - -29.2
+     - -30.7
+     - -30.0
+     - -30.2
+
+The kick of the swap before the coupler is still visible a tone period later. ``signoff sim`` of commit 89c8054 at tt, with the stop time from ``tend``, printed the same figures as the deck before it, with ``sideband_first_dbc`` = 55.80 and ``carrier_first_dbc`` = -30.65.
+
+The sign-off against its targets
+--------------------------------
+
+CI runs seventeen whole-circuit transients: three corners, three ripple runs, eight mismatch draws and three ``model_agreement`` runs. The rest of CI took about 45 CPU-minutes in the run of 80e2ccd (its 793 CPU-minutes less seventeen runs of about 44), an estimate that was not measured apart. The targets are .ci/run within 30 minutes on 8 cores, its CPU total over two within 120 minutes, and tx_wide at 0.6 of today's CPU or less, side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tx_wide CPU a run (min)
+     - 17 runs (CPU-min)
+     - CPU total over two (min)
+     - 17 runs spread over 8 cores (min)
+   * - 15.5 (today, default solver)
+     - 264
+     - 155
+     - 33
+   * - 13.0 (second record a few carrier periods after the swap)
+     - 221
+     - 133
+     - 28
+   * - 9.3 (0.6 of today)
+     - 158
+     - 102
+     - 20
+
+The last column assumes perfect packing at today's speed. With nine runs side by side on eight cores each run costs more CPU (1.6 times as much with seven runs beside it as with two, measured on the first cut), and seventeen runs take two waves, so the 30-minute target needs a run of about 9 CPU-minutes measured alone, which is the 0.6 target. The second record a few carrier periods after the swap runs the carrier 5.1 tone periods in place of 6.1, worth about 0.84 of the CPU, because 97.6% of the points fall after the carrier starts. KLU must supply the rest, about 0.71, against 0.69 measured on 400 ns of the deck with the carrier running and against the failure above. Neither lever has been measured on the merged circuit.
+
+If KLU does not hold at every corner once the power-down state is defined, the targets cannot be reached with the present netlist, and the next lever is the device count at the carrier step. The input buffers (86 MOSFETs) and the capacitor-bank switches (72) hold still once the range is set but are loaded at every one of the 185,000 points, and device loading is 47% of a run. After that comes the carrier's eight breakpoints a period, each of which restarts the step at a tenth of its last value.
