@@ -158,7 +158,7 @@ On the default-solver run above (commit 7984e0c, tt) the window read:
      - -30.0
      - -30.2
 
-The kick of the swap before the coupler is still visible a tone period later. ``signoff sim`` of commit 89c8054 at tt, with the stop time from ``tend``, printed the same figures as the deck before it, with ``sideband_first_dbc`` = 55.80 and ``carrier_first_dbc`` = -30.65.
+The kick of the swap before the coupler is still visible a tone period later. ``signoff sim`` of commit 89c8054 at tt, with the stop time from ``tend``, printed the same figures as the deck before it, with ``sideband_first_dbc`` = 55.80 and ``carrier_first_dbc`` = -30.65. Its ripple run (20 mV) read 45.03 dBc and -27.58 dBc there, because the products of the fm/2 ripple fall between the bins of a one-period window and leak into the image bin, so the first-period figures mean little in ripple runs.
 
 The sign-off against its targets
 --------------------------------
