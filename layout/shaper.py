@@ -646,8 +646,9 @@ def plan_rows(devices, width):
     for ota in otas:
         nmos.append((mix(*[names(path, ota, "xm1p", "xm1n", "xm2p", "xm2n") for path in paths]), False))
     nmos.append((mix(*[names(path, ota, "xma1", "xma2", "xmb1", "xmb2") for ota in otas for path in paths]), False))
-    nmos.append((mix(names("xpath_i", None, "xrsq", "xhsq", "xssn", "xssp"),
-                     names("xpath_q", None, "xrsq", "xhsq", "xssn", "xssp")), False))
+    nmos.append((mix(names("xpath_i", None, "xrsq", "xhsq", "xhsp", "xhsn", "xhip", "xhin", "xssn", "xssp"),
+                     names("xpath_q", None, "xrsq", "xhsq", "xhsp", "xhsn", "xhip", "xhin", "xssn", "xssp")), False))
+    nmos.append((mix(names("xpath_i", None, "xisp", "xisn"), names("xpath_q", None, "xisp", "xisn")), False))
 
     # common-mode sinks and cascodes
     nmos.append((mix(*[names(path, ota, "xmbp", "xmbn", "xmnc", "xmkp", "xmkn") for ota in otas for path in paths]), False))

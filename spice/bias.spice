@@ -5,6 +5,7 @@
 xn0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnr sr IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnf VBGM IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnk vbk IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pmos reference with resistor-biased cascode
 xne vbpc en sr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -14,6 +15,21 @@ xp0 s0 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 
 
 * power-down pull-up on the mirror gates
 xpe vbp en VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* always-on reference
+* It feeds the VBGM replica, so VBGM keeps its run value with ENABLE low, and the keep-alive
+* currents that hold every shaper bias line at a defined level in power-down.
+xpk vbk vbk VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* keep-alive currents, a sixteenth of the wide-range lines, on only while ENABLE is low
+xpki ki vbk VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xski ish_i en ki VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpkq kq vbk VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xskq ish_q en kq VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpsi si vbk VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xssi isq_i en si VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpsq sq vbk VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xssq isq_q en sq VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * every mirror device is a w=1 unit with m, because a w=1 pfet_01v8 carries about 30% more
 * current per width than a w=4 one at the same vsg
@@ -47,24 +63,27 @@ xcqg igm_q vbpc cqg VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=20 mult=20 ad=0.29 
 
 * VBGM replica chain, one finger of the Gm pair at 1/40 of its current on top of the PTAT drop across xrl
 * xpx has no cascode because node x comes within 0.1 V of VDDA at ss_cold
-xpx x vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpx x vbk VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd x x m VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnp m m s VSS sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xrl s VSS VSS sky130_fd_pr__res_high_po_0p35 l=265
 
-* follower, sunk by xnf, so the clamped gates charge within the start-up time
+* follower, sunk by xnf, always on so that the clamped gates sit at VBGM in power-down
 xns VDDA x VBGM VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 2.6 pF holds VBGM against the clamp edges, which the 2 uA follower cannot answer fast enough
+xcg1 VSS VBGM VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcg2 VSS VBGM VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcg3 VSS VBGM VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* VCM divider, 7 units over 13 units
-xpv t0 enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrv1 t0 t1 VSS sky130_fd_pr__res_high_po_0p35 l=15
+* VCM divider, 7 units over 13 units, always on
+xrv1 VDDA t1 VSS sky130_fd_pr__res_high_po_0p35 l=15
 xrv2 t1 t2 VSS sky130_fd_pr__res_high_po_0p35 l=15
 xrv3 t2 t3 VSS sky130_fd_pr__res_high_po_0p35 l=15
 xrv4 t3 t4 VSS sky130_fd_pr__res_high_po_0p35 l=15
 xrv5 t4 t5 VSS sky130_fd_pr__res_high_po_0p35 l=15
 xrv6 t5 t6 VSS sky130_fd_pr__res_high_po_0p35 l=15
-xrv7 t6 VCM VSS sky130_fd_pr__res_high_po_0p35 l=15
-xrv8 VCM u1 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrv7 t6 vdiv VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrv8 vdiv u1 VSS sky130_fd_pr__res_high_po_0p35 l=15
 xrv9 u1 u2 VSS sky130_fd_pr__res_high_po_0p35 l=15
 xrv10 u2 u3 VSS sky130_fd_pr__res_high_po_0p35 l=15
 xrv11 u3 u4 VSS sky130_fd_pr__res_high_po_0p35 l=15
@@ -76,7 +95,14 @@ xrv16 u8 u9 VSS sky130_fd_pr__res_high_po_0p35 l=15
 xrv17 u9 u10 VSS sky130_fd_pr__res_high_po_0p35 l=15
 xrv18 u10 u11 VSS sky130_fd_pr__res_high_po_0p35 l=15
 xrv19 u11 u12 VSS sky130_fd_pr__res_high_po_0p35 l=15
-xrv20 u12 b0 VSS sky130_fd_pr__res_high_po_0p35 l=15
-xnv b0 en VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnvd VCM enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrv20 u12 VSS VSS sky130_fd_pr__res_high_po_0p35 l=15
+
+* VDDA ripple filter
+* A 2.6 us pole keeps the 812.5 kHz ripple off VCM. The bypass shorts the series resistor while
+* ENABLE is low, so VCM follows the divider within 0.2 us and is settled before any release.
+xrf vdiv VCM VSS sky130_fd_pr__res_high_po_0p35 l=1000
+xcf1 VSS VCM VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcf2 VSS VCM VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbpn vdiv enb VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbpp vdiv en VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias

@@ -20,7 +20,18 @@ xdsq isq isq VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 m=4 mult=4 ad=0.58 as=0.58
 * a quarter of isq sets 50 mV at V2, in strong inversion so that I and Q match
 xtsq steer isq VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrsq switch run steer VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* holds the steer node near its running level while run is low, so V1 takes no charge at the start
 xhsq VDDA runb steer VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* While run is low, half-size sinks draw the same common-mode current from both V1 nodes, so the
+* V1 common mode does not step when the square wave starts. Each has its own sink, because a
+* shared one would short V1 through the two switches.
+xisp idlep isq VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xisn idlen isq VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhsp v1p runb idlep VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhsn v1n runb idlen VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the idle sinks run from VDDA once run is high, so their drains never fall and kick isq
+xhip VDDA run idlep VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhin VDDA run idlen VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xssn v1n bb switch VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xssp v1p bbb switch VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
