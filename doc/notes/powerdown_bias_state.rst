@@ -1,0 +1,20 @@
+Bias lines left to leakage in power-down
+========================================
+
+With ENABLE low the PMOS reference was cut and its mirror gates pulled to VDDA, so ish, isq, pbias, pcas, ncas, the OTA tails and the common-mode loops were set only by leakage, and VBGM fell to ground because its follower lost its gate current while xnf kept sinking from IBIAS. KLU found the ss_cold operating point only by true gmin stepping, with a singular matrix at a Q OTA tail node and at ncas, and start-up had to slew every line from a rail.
+
+Power-down now keeps the bias tree alive at a low level. A PMOS diode fed by its own IBIAS sink (vbk, 2 uA) never switches off. It feeds the VBGM replica, so VBGM sits at its running value with ENABLE low, and four keep-alive sources, switched on by ENABLE low, which hold the shared ish and isq lines at a twentieth of their wide-range current (0.19 uA against 3.9 uA at tt). Every shaper node is then held by a transistor that carries current, at a level near its running one, and the common-mode loops hold the integrators near VCM. The VCM divider stays on, and a transmission gate on ENABLE shorts its 1.1 Mohm filter resistor while ENABLE is low, so VCM follows the divider within about 0.2 us in power-down and after a supply ramp, and the 2.6 us filter is in place from the moment ENABLE rises. VDDA draws 15.1 uA with ENABLE low at tt (startup deck operating point, commit 96012d9).
+
+The operating point of the startup deck with ENABLE low, solved with ``option klu`` and ``op`` on commit 96012d9, gave:
+
+=========  ===============================================  ================
+Corner     Homotopy reported                                Singular matrix
+=========  ===============================================  ================
+tt         dynamic gmin stepping, completed                 none
+ss_cold    dynamic gmin stepping failed, true gmin stepping  none
+           completed
+ff_hot     dynamic gmin stepping, completed                 none
+ff_cold    dynamic gmin stepping, completed                 none
+=========  ===============================================  ================
+
+``option rshunt=1e12``, which made the ss_cold operating point fail before, now converges there. At ss_cold dynamic gmin stepping also fails with ENABLE held high, so the remaining difficulty is not the power-down state, and its cause was not found.
