@@ -648,14 +648,14 @@ def plan_rows(devices, width):
     nmos.append((mix(*[names(path, ota, "xma1", "xma2", "xmb1", "xmb2") for ota in otas for path in paths]), False))
     nmos.append((mix(names("xpath_i", None, "xrsq", "xhsq", "xhsp", "xhsn", "xhip", "xhin", "xssn", "xssp"),
                      names("xpath_q", None, "xrsq", "xhsq", "xhsp", "xhsn", "xhip", "xhin", "xssn", "xssp")), False))
-    nmos.append((mix(names("xpath_i", None, "xisp", "xisn"), names("xpath_q", None, "xisp", "xisn")), False))
+    nmos.append((mix(names("xpath_i", None, "xisp", "xisn"), names("xpath_q", None, "xisp", "xisn")), True))
 
     # common-mode sinks and cascodes
     nmos.append((mix(*[names(path, ota, "xmbp", "xmbn", "xmnc", "xmkp", "xmkn") for ota in otas for path in paths]), False))
 
     # gate capacitors and weak diodes
     nmos.append((mix(*[names(path, ota, "xcgp", "xcgn") for ota in otas for path in paths]), True))
-    nmos.append((mix(names("xpath_i", None, "xnnc"), names("xpath_q", None, "xnnc")), True))
+    nmos.append((mix(names("xpath_i", None, "xnnc", "xcnc"), names("xpath_q", None, "xnnc", "xcnc")), True))
 
     # folding sources, cascodes and the common-mode mirror
     for ota in otas:

@@ -14,6 +14,8 @@ xppc pcas pcas VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1
 xpnc ncas pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * weak diode, 0.25 V across the sinks
 xnnc ncas ncas VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 m=4 mult=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.1 pF keeps the cascode gate line within 1% when the run edge couples into the OTA outputs
+xcnc VSS ncas VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * square-wave steer
 xdsq isq isq VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
