@@ -648,7 +648,7 @@ def plan_rows(devices, width):
     nmos.append((mix(*[names(path, ota, "xma1", "xma2", "xmb1", "xmb2") for ota in otas for path in paths]), False))
     nmos.append((mix(names("xpath_i", None, "xrsq", "xhsq", "xhsp", "xhsn", "xhip", "xhin", "xssn", "xssp"),
                      names("xpath_q", None, "xrsq", "xhsq", "xhsp", "xhsn", "xhip", "xhin", "xssn", "xssp")), False))
-    nmos.append((mix(names("xpath_i", None, "xisp", "xisn"), names("xpath_q", None, "xisp", "xisn")), True))
+    nmos.append((mix(names("xpath_i", None, "xisp", "xisn"), names("xpath_q", None, "xisp", "xisn")), False))
 
     # common-mode sinks and cascodes
     nmos.append((mix(*[names(path, ota, "xmbp", "xmbn", "xmnc", "xmkp", "xmkn") for ota in otas for path in paths]), False))

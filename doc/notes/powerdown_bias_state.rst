@@ -17,4 +17,6 @@ ff_hot     dynamic gmin stepping, completed                 none
 ff_cold    dynamic gmin stepping, completed                 none
 =========  ===============================================  ================
 
+At the operating point the logic's outputs are not yet driven, so the clamp drivers saw a low clamp and left the Gm gates to the pseudo-resistors. The clamp driver in the input buffers is now a nor of the logic's clamp and the inverted ENABLE, so the clamp is closed whenever ENABLE is low (clamp at VDDD and the gates at VBGM in the ss_cold operating point, commit 8ee77a2). The ss_cold result above did not change with it.
+
 ``option rshunt=1e12``, which made the ss_cold operating point fail before, now converges there. At ss_cold dynamic gmin stepping also fails with ENABLE held high, so the remaining difficulty is not the power-down state, and its cause was not found.
