@@ -23,12 +23,10 @@ vbbib bbib 0 {vddd}
 vbbq bbq 0 0
 vbbqb bbqb 0 {vddd}
 
-* bias block with a diode standing for each gm reference input
+* bias block, its gm tail line unloaded
 .subckt biasset vdda en enb rng rngb vcm ish_i ish_q isq_i isq_q
 bibias 0 ibias i={10u*(temper + 273.15)/300.15}
-xbias vdda 0 ibias en enb rng rngb vcm vbgm ish_i ish_q isq_i isq_q igm_i igm_q bias
-xgmref_i igm_i igm_i 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgmref_q igm_q igm_q 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbias vdda 0 ibias en enb rng rngb vcm vbgm ish_i ish_q isq_i isq_q gmt gmc bias
 .ends
 
 * next-stage estimate (wire, coupling cap into the gm gate)
