@@ -36,8 +36,9 @@ vbbq bbq_s 0 pulse(0 {vddd} {tfirst + tbb/4} 1.25n 1.25n {tbb/2 - 1.25n} {tbb})
 .param tflip={tfirst + flip_periods*tbb}
 * Sel swaps 2.5 tone periods after data flips. The second record starts settle tone periods after the
 * swap and the two-symbol decks stop at tend, a tenth of a period after that record ends.
-* mudtone_meas.transmitter.SETTLE must hold the same value.
-.param settle=1
+* mudtone_meas.transmitter.SETTLE must hold the same value. Sixteen carrier periods is four times
+* what the output took to settle after the swap at any corner.
+.param settle=0.0625
 .param tend={tflip + (2.5 + settle + 2.1)*tbb}
 vdata data_s 0 pwl(0 {data*vddd} {tflip} {data*vddd} {tflip + 1.25n} {(1 - data)*vddd})
 vrange range_s 0 {range*vddd}

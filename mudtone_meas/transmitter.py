@@ -12,11 +12,11 @@ POINTS_PER_CARRIER = 16
 SPAN = 4
 
 # The first record ends GUARD tone periods before the sel swap and must start within
-# START_TOLERANCE of READY. The second starts SETTLE periods after the swap, because the swap
-# charges the Gm coupling capacitors from V2 and the biquad rings down for about a period. The
-# decks' stop time follows the settle parameter of the pin drivers, which must hold the same value.
+# START_TOLERANCE of READY. The second starts SETTLE periods (sixteen carrier periods) after the
+# swap, which sits after the Gm stages and moves no stored charge. The decks' stop time follows
+# the settle parameter of the pin drivers, which must hold the same value.
 GUARD = 0.01
-SETTLE = 1.0
+SETTLE = 0.0625
 START_TOLERANCE = 0.05
 SYNCHRONISER = 3
 

@@ -102,8 +102,11 @@ def test_first_period_after_the_swap(tmp_path):
     assert figures.first.carrier_dbc == pytest.approx(-40.0, abs=0.1)
     assert figures.symbols[1].sideband_dbc == pytest.approx(20 * np.log10(20.0 / ((mv(-20) + mv(-60)) / 2)), abs=0.1)
 
+    # starting half a settle earlier, the window holds that much of the kicked segment
     early = two_symbol_figures(record, FM, settle=SETTLE / 2)
-    assert early.first.sideband_dbc == pytest.approx(20 * np.log10(20.0 / ((mv(-6) + mv(-20)) / 2)), abs=0.1)
+    kicked = SETTLE / 2
+    image = kicked * mv(-6) + (1 - kicked) * mv(-20)
+    assert early.first.sideband_dbc == pytest.approx(20 * np.log10(20.0 / image), abs=0.1)
 
 
 def test_first_period_wants_the_second_symbol(tmp_path):

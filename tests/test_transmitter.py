@@ -3,6 +3,7 @@ import pytest
 
 from mudtone_meas import MeasurementError, read_record, transmitter_figures, two_symbol_figures
 from mudtone_meas.__main__ import main
+from mudtone_meas.transmitter import SETTLE
 from rawfile import write_raw
 
 FM = 1.625e6
@@ -123,7 +124,7 @@ def test_no_swap_fails(tmp_path):
 
 
 def test_second_record_cut_short_fails(tmp_path):
-    record = tones(tmp_path / "a.raw", {-2: 20.0}, second_mv={2: 20.0}, stop=SWAP + 2.9 / FM)
+    record = tones(tmp_path / "a.raw", {-2: 20.0}, second_mv={2: 20.0}, stop=SWAP + (SETTLE + 1.9) / FM)
     with pytest.raises(MeasurementError, match="not the window"):
         two_symbol_figures(record, FM)
 
