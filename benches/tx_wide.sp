@@ -14,8 +14,9 @@ mudtone tx_wide: whole modulator, wide range, both symbols in one run
 .include ../spice/baseband.spice
 .include ../spice/mudtone_tx.spice
 
-* The default solver, because KLU finds no operating point at ss_cold, where the shaper's cascode
-* bias lines carry almost no current in power-down and leave the matrix close to singular.
+* The default solver. With the power-down state defined, KLU ran the tt deck side by side with it
+* in 208,509 points against 192,132 and took longer, and moved the first period after the swap by
+* 0.49 dB. At ss_cold its operating point still needs true gmin stepping.
 
 .param vdd=1.8 vddd=1.8 data=0 ripple=0
 .param range=1 lo_run=1
