@@ -3,7 +3,9 @@ mudtone model_tx: behavioural model on the pins and record timing of tx_wide, bo
 
 .param vdd=1.8 vddd=1.8 data=0 ripple=0
 .param range=1 lo_run=1
-.param flip_periods=6.5 lo_from=6
+* The model's carrier runs from time zero. Started a tone period before READY, as in tx_wide, it left
+* the model's image drifting for about three tone periods, which the transistors do not show.
+.param flip_periods=6.5 lo_from=-1
 .include ../pins.spice
 
 * The logic runs on the BBI pin itself, because the model has no input buffers. The command adds

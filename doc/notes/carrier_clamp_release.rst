@@ -32,3 +32,11 @@ The DC is already at the Gm gates, while V2 itself has none. The coupler stores 
 On commit d0c66fc (swap after the Gm stages) the same estimate reads -27.3 dBc at tt, -21.9 dBc at ss_cold and -36.7 dBc at ff_hot, with 1.0 and 1.4 mV of DC on the I and Q gates at tt against a 38.9 mV gate swing. On commit f3090a1 tx_wide read -27.8 dBc at tt, -20.3 dBc at ss_cold and -33.5 dBc at ff_hot, both symbols within 0.1 dB of each other, against estimates of -27.6 and -20.1 dBc at tt and ss_cold. The phase of the ring at the release moves with any change of the start-up, such as the load on the bias mirror gate, which is why ss_cold moved from -26.0 dBc. A scratch copy of the same commit with the clamp held one tone period longer (ctrl's clamp count 3, not committed) read -37.6 dBc at tt and -29.6 dBc at ss_cold, which confirms the cause.
 
 The coupler cannot remove this term, because it must store the shaper's own offset at the release. The fix belongs to the power-down state and the sequencing: the integrators' differential state must be defined (zero) with ENABLE low and settled before the clamp opens, for example by shorting each integrator's outputs while clamp is high and releasing that short a tone period before the coupler's clamp opens. A longer clamp also works but costs a tone period of start-up, and the startup row has none to spare.
+
+With the defined power-down state (commit e6623b2) the shaper's nodes are held near their running levels while
+ENABLE is low, the steer draws the same common-mode current from both V1 nodes before and after the release, and
+the clamp is closed whenever ENABLE is low. The ring is gone. tx_wide reads a nominal carrier of -31.9, -33.1 and -34.7 dBc at tt, ss_cold and ff_hot, within
+0.1 dB between the symbols. What remains at tt is about -0.7 mV of DC on the Gm gates of both paths, the same in
+the nominal run and in all eight mismatch draws (-0.5 to -0.9 mV, shaper_narrow at range 1). It is the running mean
+of V2 less its value at the release, which sits 0.7 to 1.3 mV above that mean in every draw, so the mean of V2
+still steps by a systematic amount when run rises. Which device sets that step was not examined.
