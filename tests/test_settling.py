@@ -8,13 +8,8 @@ from mudtone_meas import MeasurementError, read_record, settling, two_symbol_fig
 from mudtone_meas.__main__ import main
 from mudtone_meas.transmitter import SETTLE
 from rawfile import write_raw
+from two_symbols import FC, FM, READY, SEL, STOP, SWAP
 
-FM = 1.625e6
-FC = 256 * FM
-READY = 4.0e-6
-SWAP = READY + 2.01 / FM
-STOP = SWAP + 3.2 / FM
-SEL = "v(xdut.xbaseband.sel)"
 ROOT = Path(__file__).resolve().parent.parent
 
 

@@ -5,13 +5,7 @@ from mudtone_meas import MeasurementError, read_record, transmitter_figures, two
 from mudtone_meas.__main__ import main
 from mudtone_meas.transmitter import SETTLE
 from rawfile import write_raw
-
-FM = 1.625e6
-FC = 256 * FM
-READY = 4.0e-6
-SWAP = READY + 2.01 / FM
-STOP = SWAP + 3.2 / FM
-SEL = "v(xdut.xbaseband.sel)"
+from two_symbols import FC, FM, READY, SEL, STOP, SWAP
 
 
 def tones(path, tones_mv, ready_at=READY, stop=STOP, supply_ma=0.4, second_mv=None, swap_at=SWAP,
