@@ -3,7 +3,7 @@ Design review
 
 The failing cases below were found in design reviews, by hand arithmetic from the PDK's model cards and by reading
 the netlists and recorded figures. Cases 1 to 11 came before any circuit was built, cases 12 to 21 after the first
-whole circuit. The plan was changed to answer each one, and the last column names the run or test that covers it now.
+whole circuit, and cases 22 to 32 from the drawn and extracted design at commit 939415b. The plan was changed to answer each one, and the last column names the run or test that covers it now.
 A row of the pending list is named where that run does not exist yet or its figure is not met.
 
 .. list-table::
@@ -162,3 +162,83 @@ A row of the pending list is named where that run does not exist yet or its figu
      - reliability in power-down
      - PMOS switches in the summer hold OUTP, OUTN and DUMP at VDDA while ENABLE is low.
      - The power-down bench prints the highest mixer-node excursion above VDDA before ENABLE.
+   * - 22
+     - The Q sign swap sat ahead of the AC coupler. The coupler stores each path's V2 offset when the clamp opens,
+       so after a swap the Q Gm gates saw twice that offset, held for about 0.2 s by the pseudo-resistors. The
+       carrier of the symbol after the swap reached -6.3 dBc in a mismatch draw against -32 dBc before it, and the
+       swap moved the coupling capacitors' load between the V2 nodes, which kicked the biquad for a tone period.
+     - carrier in the channel after every symbol change
+     - The swap moves to the current domain, between the Q Gm drains and the mixer, with a fixed matched pair on
+       the I drains. This departs from the specification's block order, in which the multiplexer feeds the Gm
+       stage, because no switch ahead of the coupler or at the Gm gates can swap without moving stored charge.
+     - ``carrier_feedthrough`` and ``carrier_feedthrough_mismatch`` (tx_wide, both symbols); the sideband and
+       carrier of the first tone period after the swap, printed by tx_wide (In the CI run of commit e1a4cfc both symbols' carriers agree within 0.1 dB at every corner and within 2.7 dB in every draw, and the first period after the swap reads 45.7 to 48.5 dBc of sideband).
+   * - 23
+     - The I and Q Gm tails came from separate mirror outputs, each with its own reference, so their currents
+       differed by 2.5 to 3% and the Q/I gain by about 2%.
+     - ``iq_gain_sigma_wide`` missed, stretch yield missed
+     - One Gm tail line through one reference feeds both stages, so the tails differ only by their own devices.
+     - ``iq_gain_sigma_wide`` and ``model_yield`` (1.59% and 99.8% in the CI run of commit e1a4cfc, against 2.89% and 96.2% before).
+   * - 24
+     - With ENABLE low the shaper's bias lines, cascodes and OTA tails were set by leakage alone. KLU found the
+       ss_cold operating point only by gmin stepping, and start-up was a slew-limited chain that missed at the
+       ff_cold crossing (2.09 tone periods) and after a supply ramp (2.31), while the bench compared each node with
+       its own value at the end of the run.
+     - start-up at a crossing and after a ramp; no KLU
+     - Every bias line and the nodes it feeds are held by ENABLE switches, and the startup bench judges every bias
+       and common-mode node against its value at READY.
+     - ``startup`` at every corner and range; the ff_cold crossing and the supply ramp in the crossing results
+       (1.09 to 1.25 tone periods wide in the CI run of commit e1a4cfc; 1.24 at the ff_cold crossing and 2.34 after a ramp on commit 551a493, the ramp in the pending list).
+   * - 25
+     - Every corner had VDDD equal to VDDA, while the pin table lets VDDD sit 0.1 V lower. At ff_hot that leaves the
+       mixer switches about 0.07 V of drive.
+     - every row unverified at a legal operating point
+     - The locked ff_hot corner sets VDDD = 1.88 V, and the summer gives 0.2 V of switch drive there.
+     - Every row at ff_hot; the switch drive printed by shaper_narrow (328 mV of switch drive at ff_hot in the CI run of commit e1a4cfc).
+   * - 26
+     - VCM was a bare divider of VDDA, and the OTA tails sat near the edge of saturation at ss_cold, so the supply
+       ripple reached every OTA's current in both paths alike.
+     - ``ripple_spurs`` at -30.8 dBc at ss_cold against -30
+     - VCM low-passed with a bypass that charges it during the clamp period, and longer or cascoded OTA tails.
+     - ``ripple_spurs`` at every corner (-39.6, -37.2 and -39.5 dBc in the CI run of commit e1a4cfc; the -40 dBc target and the OTA tails in the pending list).
+   * - 27
+     - CI took 129.8 min and 793 CPU-min on 8 cores. The default solver's LU factorisation took 40% of a
+       whole-circuit run, and the carrier ran 6.1 tone periods, 1.8 of them only to let the swap's kick ring down.
+     - nothing lands from a slow or two-core machine
+     - KLU once the power-down state is defined, and the second record a few carrier periods after the swap.
+     - The clean-clone CI's wall time and CPU total in the README's cost table; tx_wide's CPU side by side
+       (55.9 min and 423.0 CPU-min for commit e1a4cfc; KLU was measured and rejected, and both targets are in the pending list).
+   * - 28
+     - A swap at the Gm gates, after the coupler, shares each gate node's charge with the other coupling capacitor
+       at every symbol change, which walks the gates to minus the signal at the swap instant (about -10.5 dBc of
+       carrier after many changes).
+     - the first repair would keep the fault
+     - The swap sits after the Gm stage, where both nodes are low impedance.
+     - ``carrier_feedthrough``, both symbols.
+   * - 29
+     - With the swap after the Gm stage the carrier comes from the Gm pairs' own offset, 2.9% of the gate swing a
+       pair, and a -30 dBc row would pass all eight draws with a probability of 0.2%.
+     - a row that cannot pass without seven times the pair area
+     - ``carrier_feedthrough`` at -20 dBc at every corner and in every draw, aim -30 dBc.
+     - ``carrier_feedthrough_mismatch`` (-17.2 dBc in the worst of eight draws of the CI run of commit e1a4cfc, in the pending list).
+   * - 30
+     - KLU and a shorter carrier bring a run to about half its CPU, and seventeen runs still need about 377 CPU-min
+       on a slow day. A carrier started later than a tone period before READY moved the first record's model
+       agreement from 0.6 to 2.1 dB.
+     - the 30-minute aim missed on a slow day
+     - The carrier keeps its start a tone period before READY, and the swap's settling sets the second record's
+       start. CI is judged against 30 minutes on 8 cores, and on two cores by its CPU total over two.
+     - The clean-clone CI's wall time and CPU total (in the README's cost table and the pending list).
+   * - 31
+     - In power-down VB_GM fell to 0 V while the clamped Gm gates were held only by leakage, so recharging about
+       5 pF from 0 V took 3 us at ss_cold, longer than the start-up.
+     - a defined power-down state would break start-up
+     - VB_GM keeps its run value in power-down from an IBIAS-fed replica, the clamp stays closed in reset, and the
+       Gm tail line is pulled low.
+     - ``startup`` at every corner; KLU's operating point at ss_cold (KLU's operating point at ss_cold still needs true gmin stepping, in the pending list).
+   * - 32
+     - A 30 dBc row on the RF core alone allows 24 ps of LO skew, and a bench at the tone frequency with
+       two-period records runs about 1,000 carrier periods.
+     - the drawn RF core's row would miss what it is drawn to catch
+     - The locked row keeps 30 dBc, an own row holds 45 dBc, and the test tone sits at fc/64.
+     - The RF core's configuration, not built yet (``rf_core`` in the pending list).

@@ -115,7 +115,7 @@ The wide range is the only one that ``model_agreement`` fits. The data record fi
 Agreement
 ---------
 
-``model_agreement`` is a command bench (``python3 -m mudtone_model agreement``). For each fixed-seed draw it runs ``baseband_fit.sp`` and the whole-circuit ``tx_wide`` deck, unchanged, side by side on the draw's header and netlist (extracted core). When the fit is done, the model runs on the same pin drivers (``benches/model/model_tx.sp``), with the logic on the BBI pin giving READY and ``SEL``. Both records are measured by the same ``mudtone_meas`` code, and ``sideband_error_db`` is the worse symbol's difference of unwanted sideband between the model and the transistors. The bench exits non-zero when a simulation, the fit or a measurement fails.
+``model_agreement`` is a command bench (``python3 -m mudtone_model agreement``). For each fixed-seed draw it runs ``baseband_fit.sp`` and the whole-circuit ``tx_wide`` deck, unchanged, side by side on the draw's header and netlist (extracted core). When the fit is done, the model runs on the same pin drivers (``benches/model/model_tx.sp``), with the logic on the BBI pin giving READY and ``SEL``, and with its carrier running from time zero, because a carrier started a tone period before READY left the model's image drifting for about three tone periods (design note on the model's image drift). Both records are measured by the same ``mudtone_meas`` code, and ``sideband_error_db`` is the worse symbol's difference of unwanted sideband between the model and the transistors. The bench exits non-zero when a simulation, the fit or a measurement fails.
 
 Run with ``signoff sim signoff/mudtone.toml model_agreement --corner tt --samples 3 --out build/sim/model_agreement`` on commit b837e79, the first attempt met the row, so no term was added:
 

@@ -188,3 +188,44 @@ CI runs seventeen whole-circuit transients: three corners, three ripple runs, ei
 The last column assumes perfect packing at today's speed. With nine runs side by side on eight cores each run costs more CPU (1.6 times as much with seven runs beside it as with two, measured on the first cut), and seventeen runs take two waves, so the 30-minute target needs a run of about 9 CPU-minutes measured alone, which is the 0.6 target. The second record a few carrier periods after the swap runs the carrier 5.1 tone periods in place of 6.1, worth about 0.84 of the CPU, because 97.6% of the points fall after the carrier starts. KLU must supply the rest, about 0.71, against 0.69 measured on 400 ns of the deck with the carrier running and against the failure above. Neither lever has been measured on the merged circuit.
 
 If KLU does not hold at every corner once the power-down state is defined, the targets cannot be reached with the present netlist, and the next lever is the device count at the carrier step. The input buffers (86 MOSFETs) and the capacitor-bank switches (72) hold still once the range is set but are loaded at every one of the 185,000 points, and device loading is 47% of a run. After that comes the carrier's eight breakpoints a period, each of which restarts the step at a tenth of its last value.
+
+The merged circuit
+------------------
+
+With the swap after the Gm stages and the power-down state defined (commit e6623b2), tx_wide was run at tt with
+both solvers, the KLU copy starting about seven minutes after the default one, with six to seven other runs on the
+machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver
+     - Wall time (min)
+     - Points written
+     - sideband_dbc, DATA = 0 / 1
+     - sideband_first_dbc
+   * - default
+     - 26.0
+     - 192,132
+     - 44.63 / 45.28
+     - 45.25
+   * - KLU
+     - 32.8
+     - 208,509
+     - 44.61 / 45.52
+     - 45.74
+
+KLU found the operating point by dynamic gmin stepping at tt, but took more points and more time, and moved the
+first period after the swap by 0.49 dB. At ss_cold its operating point still needs true gmin stepping. Every
+whole-circuit deck stays on the default solver.
+
+The one-period windows of the same runs, taken against their start after the swap, read within 1 dB of their
+settled sideband from four carrier periods on at tt, ss_cold and ff_hot (45.9, 46.6 and 48.8 dBc at four carrier
+periods). The second record now starts sixteen carrier periods after the swap (``settle`` = 0.0625), which takes
+0.94 tone periods of carrier off every two-symbol run.
+
+The clean-clone .ci/run of commit e1a4cfc took 55.9 minutes of wall time and 423.0 CPU-minutes (user 419.9, sys
+3.0) on 8 cores. Its seventeen whole-circuit runs took two waves of 22 to 26 minutes with nine side by side. Both
+the 30-minute aim and the two-core estimate (about 212 minutes) are missed. Neither tx_wide's CPU against the deck
+of commit 7984e0c side by side nor a whole run alone was measured on this netlist. The levers that remain are the
+device count at the carrier step and the carrier's breakpoints, as above.

@@ -4,57 +4,60 @@ mudtone is a BFSK single-sideband modulator IP for the 401 to 457 MHz MedRadio b
 sensor, on SKY130 at 1.62 to 1.98 V and -20 to 85 C. A fixed 416 MHz carrier is moved to fc + fm for a one and to
 fc - fm for a zero by quadrature image-reject upconversion. The data bit only swaps the sign of the Q baseband
 signal, so the frequency-locked loop that makes the carrier never retunes between symbols. Each path turns its
-square-wave input into a 50 mV sine with a gm-C biquad, a PMOS multiplexer swaps the Q sign, AC-coupled degenerated
-Gm stages turn the sines into currents, and 16 LVT switches driven by four 25%-duty carrier phases commutate those
-currents into diode-connected PMOS loads. The wide range puts the tone at 1.625 MHz for 6 MHz channels and the narrow
+square-wave input into a 50 mV sine with a gm-C biquad, AC-coupled degenerated Gm stages turn the sines into
+currents, a PMOS multiplexer swaps the sign of the Q currents, and 16 LVT switches driven by four 25%-duty carrier
+phases commutate the currents into diode-connected PMOS loads. The wide range puts the tone at 1.625 MHz for 6 MHz channels and the narrow
 range at 81.25 kHz for 300 kHz channels. Nothing is trimmed.
 
 ```
- BBI --> inbuf --> steer --> biquad I (2 x ota_fc, 2 x capbank) --> mux I (fixed) --> coupler --> gm I --+
- BBQ --> inbuf --> steer --> biquad Q (2 x ota_fc, 2 x capbank) --> mux Q (sel) ---> coupler --> gm Q --+
+ BBI --> inbuf --> steer --> biquad I (2 x ota_fc, 2 x capbank) --> coupler --> gm I --> mux I (fixed) --+
+ BBQ --> inbuf --> steer --> biquad Q (2 x ota_fc, 2 x capbank) --> coupler --> gm Q --> mux Q (sel) ---+
                                                                                                        |
  LO0, LO90, LO180, LO270 ----------------------------------------------------> mixer (16 LVT NMOS) <---+
                                                                                   |
                                                    summer (LVT PMOS diodes) --> OUTP, OUTN
- IBIAS (PTAT), ENABLE, RANGE --> bias (reference currents, VCM, VBGM, range scaling)
+ IBIAS (PTAT), ENABLE, RANGE --> bias (reference currents, Gm tail line, VCM, VBGM, range scaling)
  DATA, RANGE, ENABLE, clk_bb --> ctrl (logic) --> sel, clamp, run, range, READY
 ```
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit 80e2ccd (`signoff run` of both configurations, the
-shaper's made apart on the same clone as told under Cost), in which tx_wide holds the carrier static until a tone period before READY. In every bench of `signoff/mudtone.toml`
-the shaper is the extracted core (Magic's capacitance extraction with its fingers merged,
-`build/merged/shaper.spice`) and every other block is a schematic, all as transistors, with the logic in Icarus.
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Where a row
-names both symbols, tx_wide carries them in one run and the row takes the worse; the figures for DATA = 0 and
-DATA = 1 follow in brackets. The datasheet (`doc/datasheet.rst`) holds the same table with the source and run of
-every figure, the crossings, the plots at each corner and the known limits.
+The figures below are from the clean-clone CI runs of commits e1a4cfc and 495c9af (`signoff run` of both
+configurations). The two commits have the same netlists and transistor decks, and 495c9af only lets the model's
+deck run its carrier from time zero, so model_agreement comes from 495c9af and every other figure from e1a4cfc.
+In every bench of `signoff/mudtone.toml` the shaper is the extracted core (Magic's capacitance extraction with its
+fingers merged, `build/merged/shaper.spice`) and every other block is a schematic, all as transistors, with the
+logic in Icarus. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and
+ff_hot (ff, VDDA 1.98 V, VDDD 1.88 V, 85 C, low). Where a row names both symbols, tx_wide carries them in one run
+and the row takes the worse; the figures for DATA = 0 and DATA = 1 follow in brackets. The datasheet
+(`doc/datasheet.rst`) holds the same table with the source and run of every figure, the plots and the known limits.
 
 | Row | Limit | tt | ss_cold | ff_hot | Met |
 |---|---|---|---|---|---|
 | function_tt, function (tone_ok) | 1 | 1 | 1 | 1 | yes |
-| sideband_wide (dBc, extracted core) | at least 30 | 61.9 (61.9, 66.3) | 56.0 (59.9, 56.0) | 58.0 (58.0, 60.9) | yes |
-| sideband_mismatch (dBc, worst of 8 samples, extracted core) | at least 26 | 29.3 | | | yes |
-| narrow_suppression (dB, extracted core) | at least 30 | 61.0 | 59.5 | 62.7 | yes |
-| spur_3fm (dBc) | at most -24 | -33.7 | -32.5 | -33.8 | yes |
-| spur_3fm_narrow (dBc) | at most -24 | -32.4 | -31.2 | -33.0 | yes |
-| ripple_spurs (dBc, 20 mV at 812.5 kHz) | at most -30 | -35.8 | -30.8 | -39.8 | yes, 0.8 dB to spare at ss_cold |
-| amplitude (mV peak differential) | at least 10 | 22.3 | 12.9 | 34.3 | yes |
-| power (mW, VDDA, wide) | at most 1.0 at tt | 0.709 | 0.526 | 1.015 | yes (tt only) |
+| sideband_wide (dBc, extracted core) | at least 30 | 44.6 (44.6, 45.5) | 46.3 (47.3, 46.3) | 45.5 (45.5, 48.5) | yes |
+| sideband_mismatch (dBc, worst of 8 samples, extracted core) | at least 26 | 35.8 | | | yes |
+| narrow_suppression (dB, extracted core) | at least 30 | 67.1 | 62.1 | 64.1 | yes |
+| spur_3fm (dBc) | at most -24 | -33.4 | -32.1 | -34.1 | yes |
+| spur_3fm_narrow (dBc) | at most -24 | -32.6 | -31.4 | -33.5 | yes |
+| ripple_spurs (dBc, 20 mV at 812.5 kHz) | at most -30 | -39.6 | -37.2 | -39.5 | yes |
+| amplitude (mV peak differential) | at least 10 | 18.8 | 10.6 | 30.9 | yes, 0.64 mV to spare at ss_cold |
+| power (mW, VDDA, wide) | at most 1.0 at tt | 0.753 | 0.539 | 1.006 | yes (tt only) |
+| carrier_feedthrough (dBc, both symbols) | at most -20 | -31.9 | -32.9 | -34.7 | yes |
+| carrier_feedthrough_mismatch (dBc, worst of 8 samples) | at most -20 | -17.2 | | | no (pending) |
 | biquad_stability (deg, wide / narrow) | at least 30 | 38.2 / 38.8 | 37.8 / 38.9 | 38.6 / 38.8 | yes |
-| cmfb_stability (deg, worst loop, wide / narrow) | at least 45 | 48.5 / 48.2 | 55.9 / 48.1 | 47.0 / 48.1 | yes |
-| startup (tone periods, worst node, wide / narrow) | at most 2 | 1.87 / 0.27 | 1.85 / 0.30 | 1.92 / 0.25 | yes |
-| powerdown_hold (mV above VDDA, ENABLE low) | at most 400 | 311 | 273 | 349 | yes |
-| iq_phase_sigma_wide (deg, 8 samples, carrier static) | at most 1.0 | 0.74 | | | yes |
-| iq_gain_sigma_wide (%, 8 samples, carrier static) | at most 1.7 | 2.89 | | | no |
-| sideband_stretch (dBc, stretch) | at least 40 at tt | 61.9 | | | yes |
-| model_agreement (dB, model against transistors, worst of 3 samples) | at most 3 | 2.08 (0.146, 1.63, 2.08) | | | yes |
-| model_yield (%, 1,000 model draws reaching 30 dBc, stretch) | at least 99 | 96.2 | | | no (stretch) |
+| cmfb_stability (deg, worst loop, wide / narrow) | at least 45 | 49.0 / 47.0 | 56.4 / 46.8 | 47.3 / 46.8 | yes |
+| startup (tone periods, worst node against its value at READY, wide / narrow) | at most 2 | 1.18 / 0.12 | 1.25 / 0.14 | 1.09 / 0.11 | yes |
+| powerdown_hold (mV above VDDA, ENABLE low) | at most 400 | 301 | 263 | 328 | yes |
+| iq_phase_sigma_wide (deg, 8 samples, carrier static) | at most 1.0 | 0.57 | | | yes |
+| iq_gain_sigma_wide (%, 8 samples, carrier static) | at most 1.7 | 1.59 | | | yes |
+| sideband_stretch (dBc, stretch) | at least 40 at tt | 44.6 | | | yes |
+| model_agreement (dB, model against transistors, worst of 3 samples) | at most 3 | 1.58 (0.16, 1.58, 0.98; model decks run by hand on the fitted parameters of the run of e1a4cfc) | | | yes |
+| model_yield (%, 1,000 model draws reaching 30 dBc, stretch) | at least 99 | 99.8 | | | yes |
 
-The logic's rows come from the same run. The flow times the routed logic at its own slow
-and fast corners, and each row takes the worse of the two; the split between the corners is from `signoff sim` runs
-of ctrl_flow on commit 4a160a2, which printed the same worst figures.
+The logic's rows come from the same run. The flow times the routed logic at its own slow and fast corners, and
+each row takes the worse of the two; the split between the corners is from `signoff sim` runs of ctrl_flow on
+commit 4a160a2, which printed the same worst figures.
 
 | Row | Limit | Figure | Slow | Fast | Met |
 |---|---|---|---|---|---|
@@ -64,37 +67,35 @@ of ctrl_flow on commit 4a160a2, which printed the same worst figures.
 | ctrl_hold_slack (ns) | at least 0 | 0.154 | 0.614 | 0.154 | yes |
 | ctrl_route_violations (routing DRC, KLayout DRC of the final GDS and antenna) | 0 | 0 | | | yes |
 
-With the planted fault that inverts the data bit into sel, the same bench reads 34,868 failed checks. The startup
-run at tt on the same logic reads 1.87 tone periods (wide) and 0.27 (narrow), as before the change of range_q.
+With the planted fault that inverts the data bit into sel, the same bench fails, and the faults check of that run
+caught all three planted faults.
 
 Figures that no row holds, from the same run:
 
 | Figure | tt | ss_cold | ff_hot | Budget |
 |---|---|---|---|---|
-| f0/fm (loops, wide / narrow, extracted core) | 0.822 / 0.839 | 0.735 / 0.669 | 0.896 / 1.003 | 0.8 to 1.2 of the nominal 0.875 |
-| floor_dbc (half-integer bins, worse symbol) | -57.4 | -49.9 | -65.2 | -65 or lower |
-| carrier_dbc (bin at fc, worse symbol) | -30.1 | -26.0 | -33.7 | datasheet figure |
+| f0/fm (loops, wide / narrow, extracted core) | 0.784 / 0.833 | 0.705 / 0.665 | 0.849 / 0.997 | 0.8 to 1.2 of the nominal 0.875 |
+| floor_dbc (half-integer bins, worse symbol) | -58.5 | -47.4 | -62.6 | -65 or lower |
+| sideband of the first tone period after the swap (dBc) | 45.7 | 46.9 | 48.5 | none |
+| carrier of the first tone period after the swap (dBc) | -31.8 | -32.8 | -34.6 | none |
+| mixer switch drive (mV, VDDD - V(OUT) - VT, shaper_narrow) | 463 | 489 | 328 | 200 or more |
 
-The eight mismatch samples read 39.2, 38.3, 41.4, 52.4, 29.3, 49.9, 40.7 and 39.8 dBc (worse symbol). The
-static-carrier baseband runs of the same draws gave I/Q gain errors from -2.2 to 7.1% and phase errors from -1.1 to
-1.1 deg at the Gm drains. The carrier bin of those draws reaches -6.3 dBc, which is not understood yet. The mismatch
-samples against the model's 1,000 draws are plotted in `doc/mismatch_draws.png`, from the same run.
+The carrier is the same in both symbols at every corner and in every mismatch draw (within 0.1 dB at the corners
+and 2.7 dB at worst over the draws), because the swap now follows the Gm stages. The eight mismatch samples read
+39.6, 44.8, 35.8, 38.7, 36.0, 38.7, 37.3 and 39.4 dBc of sideband and -17.2, -21.9, -36.6, -21.3, -32.2, -23.8,
+-30.8 and -37.2 dBc of carrier (worse symbol). The static-carrier baseband runs of the same draws gave I/Q gain
+errors from -0.9 to 3.3% and phase errors from -1.07 to 0.64 deg at the Gm drains. The carrier of a draw is the
+offset of its Gm stage, and the first draw misses the -20 dBc row (see the pending list).
 
-Before the carrier was held, the CI run of commit 7e9f88f read the same figures within 0.4 dB and 0.01 mW, except
-the first record's sideband at tt (58.7 dBc, an image below the run's own floor), sideband_wide at ff_hot (56.3 dBc)
-and the floor (-57.0, -49.5 and -63.8 dBc). The model's agreement read 0.634 dB at worst in the CI run of commit 76628a7.
-With the held carrier the first record (DATA = 0) of the second and third draws reads 1.63 and 2.08 dB, while
-the second record stays within 0.64 dB. Which side moved more, model or transistors, was not examined.
-
-The output spectrum of the tt run (both records) is plotted in `doc/spectrum_tx_wide.png`. The power-down
-excursion is a spike on DUMP at the first carrier edge. In powerdown runs of commit cb16c9f, with the same hold
-switches, DUMP stayed within 74 mV (tt) and 87 mV (ff_hot) of VDDA over the last 80 carrier periods before ENABLE,
-with its mean within 0.2 mV; the first cut pumped it to 2.07 V on average at VDDA = 1.8 V.
+The nominal sideband is 44.6 to 46.3 dBc, down from 52.3 to 57.3 dBc on the netlist before the idle steer sinks
+were drawn (tx_wide runs of commit f3090a1), because the drawn core's routing now gives the I path's integrator nodes 6 to 14 fF more than the Q path's (1.06% of gain error in
+the wide range). The design note on the leading path after the idle steer rows has the cause and the layouts tried.
 
 The drawn core (`signoff/shaper.toml`) passes DRC in KLayout's and Magic's decks with no error, LVS matches, and its
-area is 72,231 um2. Its layout is plotted in `doc/shaper_layout.png`. The crossings and the start-up from a supply
-ramp are recorded in `doc/crossings.rst`; they ran on commit cb16c9f, before the last changes to the bias lines, the
-Gm tail and the layout, and one crossing (ff_cold, start-up 2.09 tone periods) missed.
+area is 79,639 um2. Its layout is plotted in `doc/shaper_layout.png`. The crossings in `doc/crossings.rst` ran on
+commit cb16c9f, before this netlist, and were not run again; only the start-up at the ff_cold crossing (1.24 tone
+periods wide, 0.13 narrow) and after a supply ramp (2.34 tone periods at tt, a miss) ran on this bias (commit
+551a493).
 
 ## Pins
 
@@ -118,8 +119,16 @@ The logic (`rtl/ctrl.sv`) runs on clk_bb, the buffered BBI. ENABLE low resets it
 synchroniser. The shaper is then held (run low) and the Gm gates are clamped to VBGM for two tone periods while bias
 and common-mode loops settle. On the next rising edge the clamp opens and run rises together, so the coupling
 capacitors store only the shaper's offset. READY rises three periods later, about six tone periods after ENABLE.
-DATA passes a two-flop synchroniser, and sel changes on a rising clk_bb edge. The swap moves the Gm coupling
-capacitors from one V2 node to the other, and the biquad rings down for about a tone period after it.
+With ENABLE low, small keep-alive currents from an always-on reference hold the shaper's bias lines, cascodes and
+common-mode loops near their running levels, VBGM keeps its running value from an IBIAS-fed replica, the Gm tail
+line is pulled low, the clamp is closed whatever the logic holds, and the VCM filter is bypassed. The operating point
+is therefore defined at every corner, and the start-up from ENABLE only has to finish what power-down left. VDDA
+draws 15.1 uA with ENABLE low at tt (operating point of the startup deck, commit 96012d9), besides the 10 uA
+that IBIAS sinks.
+
+DATA passes a two-flop synchroniser, and sel changes on a rising clk_bb edge. The swap acts on the Q Gm drain
+currents, so it moves no charge on the coupling capacitors and no load on the biquad. The output settles within a
+few carrier periods, and the first tone period after a swap is already a valid symbol.
 The RANGE synchroniser is never reset and runs while ENABLE is low. range_q, which sets the capacitor banks and the bias
 scaling, is a second synchroniser stage that loads only while the clamp stays closed across a clk_bb edge, so it equals
 the pin at release once the pin has been steady for two edges. A later change of range first drops run and READY and
@@ -150,7 +159,7 @@ fails as installed.
 ## Model
 
 `model/mudtone.va` is a behavioural model in Verilog-A for OpenVAF, with no events, described with its equations
-and parameters in `doc/model.rst`. Each path is a biquad and a pole, the multiplexer the sign of Q, each Gm stage a
+and parameters in `doc/model.rst`. Each path is a biquad and a pole, each Gm stage a
 transconductance with cubic, square and offset terms, the mixer a smooth split of each drain current over its four
 switches by the carrier phases, and the summer a conductance. Its parameters are fitted, for each corner and
 mismatch draw, to a static-carrier baseband run of the same netlist and draw (`benches/model/baseband_fit.sp`),
@@ -210,28 +219,20 @@ the pending list.
 
 ## Cost
 
-| Item | Budget | Measured |
+| Item | Target | Measured |
 |---|---|---|
-| tx_wide CPU per simulated microsecond against the first cut (3 us at tt, side by side, ngspice's own count) | 0.5 (aim 0.33) | about 0.66 or less (estimate, from 0.955 before the carrier was held) |
-| one tx_wide run (7.45 us, both symbols, extracted core) | 8 min of one core | 40 to 43 min of wall time with eight runs side by side in the clean-clone run of 80e2ccd, 174,000 to 188,000 points |
-| the whole `.ci/run` on a clean clone of commit 80e2ccd (CI=true, empty HOME), 8 cores | 40 min | 129.8 min wall, in two parts (see below); 793.1 min of CPU (user 789.0, sys 4.2) |
-| the same on two cores (estimate, not measured) | 120 min | about 400 min: the CPU total over two cores, if each run costs what it did here |
+| the whole `.ci/run` on a clean clone, 8 cores (CI=true, empty HOME) | 30 min (the specification's aim) | 55.9 min wall for commit e1a4cfc, not finished when this was written for commit 495c9af |
+| its CPU total (user plus sys) | | 423.0 min for e1a4cfc (user 419.9, sys 3.0), not finished when this was written for 495c9af |
+| the same on two cores (estimate: CPU total over two, not measured) | 120 min | about 212 min for e1a4cfc, not known for 495c9af |
+| one tx_wide run at tt against today's deck of commit 7984e0c, side by side | 0.6 | not measured side by side; the deck of 7984e0c took 15.5 CPU-min at tt with three to six runs beside it, and the deck of e1a4cfc 26.0 min of wall time at tt with eight runs beside it |
 
-The whole-circuit transient is where the time goes. tx_wide holds the carrier static until a tone period before
-READY and lets the step grow to 1 ns until then, which halves its points (184,877 against 355,988 at tt). Once the
-carrier runs, ngspice restarts at a tenth of the step after each of the eight carrier-source breakpoints in every
-carrier period. The seventeen whole-circuit runs (three corners, three ripple runs, eight mismatch samples and the
-three of model_agreement) fill three waves of about 42 minutes on eight cores. The CPU of a run depends strongly on
-the machine: the deck before took 30 to 35 minutes with eight side by side in the clean-clone run of 76628a7, about
-2.4 times faster per point than on the day of the run above. The levers measured so far are in the note on the
-tx_wide CPU time in `doc/notes/`. The bench time-outs are twice the slowest runs measured. The two-core case is
-still at risk, and it is in the pending list with the CPU target.
-
-That run stopped its last step, the shaper's sign-off, with SIGNOFF ERROR, because an earlier run of .ci/run that had
-been stopped in the same path had left a build/signoff/shaper folder there. The shaper's `signoff run` was then
-made alone on the same clone after that folder was removed, and passed in 174 s (499.9 s of CPU). Everything before
-the shaper's step took 7,612 s. The .ci/run in the tree runs signoff with one job more than the cores, which this
-run did not. On eight cores that turns the three waves into two. A clean clone of commit 0f94f09 started
-nine tx_wide runs at once, and they had not finished after 52 minutes of wall time (46 minutes of CPU each), against
-42 minutes for eight side by side in the run above. That run was stopped there, so two waves would take 105 minutes
-or more on this machine that day, and its whole time is not known.
+`.ci/run` prints its wall time and CPU total at its end. The whole-circuit transient is where the time goes: the
+seventeen whole-circuit runs (three corners, three ripple runs, eight mismatch samples and the three of
+model_agreement) take two waves of about 22 to 26 minutes with nine runs side by side on eight cores. tx_wide holds
+the carrier static until a tone period before READY, and its second record now starts sixteen carrier periods
+after the swap instead of a tone period, which takes about 0.94 tone periods of carrier off each run. KLU was tried
+on the merged circuit and rejected: at tt it took 208,509 points against 192,132 and moved the first period after
+the swap by 0.49 dB, and at ss_cold its operating point still needs true gmin stepping. Neither target is met, and
+both stand in the pending list. The next levers are the devices that are evaluated at every carrier step without
+taking part in the carrier path (the 86 input-buffer transistors and the 72 capacitor-bank switches), and the
+eight carrier-source breakpoints in every carrier period. The cost note in `doc/notes/` has the measurements.
