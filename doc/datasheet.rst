@@ -371,7 +371,7 @@ DATA = 0 and DATA = 1 follow in brackets. The split of the logic's slacks betwee
      - CI e1a4cfc
    * - model_agreement (dB, model against transistors, 3 samples)
      - at most 3
-     - 1.58 (0.16, 1.58, 0.98; model decks run by hand on the fitted parameters of the run of e1a4cfc)
+     - 1.58 (0.16, 1.58, 0.98)
      -
      -
      - yes
@@ -621,13 +621,13 @@ Cost
      - Measured
    * - the whole CI run on a clean clone, 8 cores
      - 30 min
-     - 55.9 min (e1a4cfc), not finished when this was written (495c9af)
+     - 55.9 min (e1a4cfc), 59.7 min (495c9af) (495c9af)
    * - its CPU total (user plus sys)
      - none
-     - 423.0 min (e1a4cfc), not finished when this was written (495c9af)
+     - 423.0 min (e1a4cfc), 449.5 min (495c9af) (495c9af)
    * - the same on two cores (estimate: CPU total over two, not measured)
      - 120 min
-     - about 212 min (e1a4cfc), not known (495c9af)
+     - about 212 min (e1a4cfc), about 225 min (495c9af) (495c9af)
    * - one tx_wide run against the deck of commit 7984e0c, side by side
      - 0.6
      - not measured side by side
