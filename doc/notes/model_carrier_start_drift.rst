@@ -35,5 +35,6 @@ So the first record reads high whichever symbol it carries, and the model's imag
 periods after its carrier starts (52.4 to 49.7 dBc over one-period windows from half a period before READY to
 1.5 periods after it). The transistors show no such drift, since both of their records agree within 0.1 dB. The
 cause inside the model was not found. The model's deck now runs its carrier from time zero, so that both of its
-records are its steady state, while tx_wide keeps its held carrier. With that deck the three draws of the same
-sign-off read 0.16, 1.58 and 0.98 dB (model decks run by hand on the sign-off's fitted parameters).
+records are its steady state, while tx_wide keeps its held carrier. With that deck the three draws read 0.16, 1.58
+and 0.98 dB, by hand on the fitted parameters of that sign-off and again in the clean-clone CI run of commit
+495c9af.

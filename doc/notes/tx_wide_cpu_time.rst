@@ -225,7 +225,8 @@ periods). The second record now starts sixteen carrier periods after the swap (`
 0.94 tone periods of carrier off every two-symbol run.
 
 The clean-clone .ci/run of commit e1a4cfc took 55.9 minutes of wall time and 423.0 CPU-minutes (user 419.9, sys
-3.0) on 8 cores. Its seventeen whole-circuit runs took two waves of 22 to 26 minutes with nine side by side. Both
-the 30-minute aim and the two-core estimate (about 212 minutes) are missed. Neither tx_wide's CPU against the deck
+3.0) on 8 cores. Its seventeen whole-circuit runs took two waves of 22 to 26 minutes with nine side by side. The run of
+commit 495c9af, whose only change is the model's carrier, took 59.7 minutes and 449.5 CPU-minutes. Both the
+30-minute aim and the two-core estimate (about 212 and 225 minutes) are missed. Neither tx_wide's CPU against the deck
 of commit 7984e0c side by side nor a whole run alone was measured on this netlist. The levers that remain are the
 device count at the carrier step and the carrier's breakpoints, as above.
