@@ -145,8 +145,10 @@ def period_figures(record, data, fm, start, outputs=("v(outp)", "v(outn)")):
     )
 
 
-def swap_time(record, fm, ready="v(ready)", swap="v(xdut.xbaseband.sel)"):
-    """The one swap of sel after READY."""
+def symbol_records(record, fm, periods=2, ready="v(ready)", swap="v(xdut.xbaseband.sel)", data="v(data)",
+                   settle=SETTLE):
+    """Start time and data bit of each record: the first ends at the one swap of sel after READY,
+    the second starts settle tone periods after the swap."""
     ready_at = ready_time(record, ready)
     sel = record.trace(swap)
     level = (float(np.min(sel)) + float(np.max(sel))) / 2
@@ -155,14 +157,7 @@ def swap_time(record, fm, ready="v(ready)", swap="v(xdut.xbaseband.sel)"):
         raise MeasurementError(f"{swap} never swaps after READY")
     if len(flips) > 1:
         raise MeasurementError(f"{swap} swaps {len(flips)} times after READY, not once")
-    return ready_at, flips[0]
-
-
-def symbol_records(record, fm, periods=2, ready="v(ready)", swap="v(xdut.xbaseband.sel)", data="v(data)",
-                   settle=SETTLE):
-    """Start time and data bit of each record: the first ends at the one swap of sel after READY,
-    the second starts settle tone periods after the swap."""
-    ready_at, swapped_at = swap_time(record, fm, ready, swap)
+    swapped_at = flips[0]
 
     first = swapped_at - (GUARD + periods) / fm
     if abs(first - ready_at) > START_TOLERANCE / fm:
