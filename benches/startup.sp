@@ -29,69 +29,7 @@ cload_n OUTN 0 0.5p
 
 .control
 set num_threads=1
-save ENABLE READY OUTP OUTN xdut.xbaseband.vcm xdut.xbaseband.vbgm xdut.xbaseband.ish xdut.xbaseband.isq
-+ xdut.xbaseband.gmt xdut.xbaseband.gmc
-+ xdut.xbaseband.xshaper.xpath_i_pbias xdut.xbaseband.xshaper.xpath_q_pbias
-+ xdut.xbaseband.xshaper.xpath_i_pcas xdut.xbaseband.xshaper.xpath_q_pcas
-+ xdut.xbaseband.xshaper.xpath_i_ncas xdut.xbaseband.xshaper.xpath_q_ncas
-+ xdut.xbaseband.xshaper.vi1p xdut.xbaseband.xshaper.vi1n xdut.xbaseband.xshaper.vq1p xdut.xbaseband.xshaper.vq1n
-+ xdut.xbaseband.vi2p xdut.xbaseband.vi2n xdut.xbaseband.vq2p xdut.xbaseband.vq2n
-+ xdut.xbaseband.gip xdut.xbaseband.gin xdut.xbaseband.gqp xdut.xbaseband.gqn
-
-* READY rises about six tone periods after enable
-let tstop = tenable + 6.5*tbb
-let tstep = tbb/2000
-tran $&tstep $&tstop
-
-let half = vdigital/2
-let ready_v = v(READY)
-let tready = -1
-meas tran tready when ready_v=$&half rise=1 td=$&tenable
-if tready le tenable
-  echo "READY never rose"
-  let worst = 1e3
-  echo "settle_periods = $&worst"
-  quit
-end
-let ready_periods = (tready - tenable)/tbb
-echo "READY at $&ready_periods periods after enable"
-
-let vcm = v(xdut.xbaseband.vcm)
-let vbgm = v(xdut.xbaseband.vbgm)
-let ish = v(xdut.xbaseband.ish)
-let isq = v(xdut.xbaseband.isq)
-let gm_tail = v(xdut.xbaseband.gmt)
-let gm_cascode = v(xdut.xbaseband.gmc)
-let pbias_i = v(xdut.xbaseband.xshaper.xpath_i_pbias)
-let pbias_q = v(xdut.xbaseband.xshaper.xpath_q_pbias)
-let pcas_i = v(xdut.xbaseband.xshaper.xpath_i_pcas)
-let pcas_q = v(xdut.xbaseband.xshaper.xpath_q_pcas)
-let ncas_i = v(xdut.xbaseband.xshaper.xpath_i_ncas)
-let ncas_q = v(xdut.xbaseband.xshaper.xpath_q_ncas)
-let cm_vi1 = (v(xdut.xbaseband.xshaper.vi1p) + v(xdut.xbaseband.xshaper.vi1n))/2
-let cm_vq1 = (v(xdut.xbaseband.xshaper.vq1p) + v(xdut.xbaseband.xshaper.vq1n))/2
-let cm_vi2 = (v(xdut.xbaseband.vi2p) + v(xdut.xbaseband.vi2n))/2
-let cm_vq2 = (v(xdut.xbaseband.vq2p) + v(xdut.xbaseband.vq2n))/2
-let cm_gi = (v(xdut.xbaseband.gip) + v(xdut.xbaseband.gin))/2
-let cm_gq = (v(xdut.xbaseband.gqp) + v(xdut.xbaseband.gqn))/2
-let cm_out = (v(OUTP) + v(OUTN))/2
-
-* each node against its own value at READY
-let inside = time le tready
-let worst = 0
-foreach wave vcm vbgm ish isq gm_tail gm_cascode pbias_i pbias_q pcas_i pcas_q ncas_i ncas_q cm_vi1 cm_vq1 cm_vi2 cm_vq2 cm_gi cm_gq cm_out
-  let trace = $wave
-  meas tran at_ready find trace at=$&tready
-  meas tran at_enable find trace at=$&tenable
-  let band = 0.01*abs(at_ready)
-  let outside = inside*(abs(trace - at_ready) gt band)
-  let leaving = vecmax(outside*time)
-  let leaving = leaving gt tenable ? leaving : tenable
-  let periods = (leaving - tenable)/tbb
-  echo "$wave from $&at_enable V to $&at_ready V at READY, settled $&periods periods after enable"
-  let worst = periods gt worst ? periods : worst
-end
-echo "settle_periods = $&worst"
+.include settle_nodes.spice
 rusage totcputime
 .endc
 .end

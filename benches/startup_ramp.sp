@@ -66,24 +66,11 @@ cready READY 0 1p
 
 .control
 set num_threads=1
-save VDDA VDDD ENABLE READY OUTP OUTN xdut.dump xdut.xbaseband.clamp xdut.xbaseband.run
-+ xdut.xbaseband.vcm xdut.xbaseband.vbgm xdut.xbaseband.ish xdut.xbaseband.isq
-+ xdut.xbaseband.gmt xdut.xbaseband.gmc
-+ xdut.xbaseband.xshaper.xpath_i_pbias xdut.xbaseband.xshaper.xpath_q_pbias
-+ xdut.xbaseband.xshaper.xpath_i_pcas xdut.xbaseband.xshaper.xpath_q_pcas
-+ xdut.xbaseband.xshaper.xpath_i_ncas xdut.xbaseband.xshaper.xpath_q_ncas
-+ xdut.xbaseband.xshaper.vi1p xdut.xbaseband.xshaper.vi1n xdut.xbaseband.xshaper.vq1p xdut.xbaseband.xshaper.vq1n
-+ xdut.xbaseband.vi2p xdut.xbaseband.vi2n xdut.xbaseband.vq2p xdut.xbaseband.vq2n
-+ xdut.xbaseband.gip xdut.xbaseband.gin xdut.xbaseband.gqp xdut.xbaseband.gqn
-
-* READY rises about six tone periods after enable
-let tstop = tenable + 6.5*tbb
-let tstep = tbb/2000
-tran $&tstep $&tstop
+save VDDA VDDD xdut.dump xdut.xbaseband.clamp xdut.xbaseband.run
+.include settle_nodes.spice
 write startup_ramp.raw
 
 * supplies and pins before enable
-let half = vdigital/2
 meas tran vdda_at_enable find v(VDDA) at=$&tenable
 meas tran vddd_at_enable find v(VDDD) at=$&tenable
 meas tran ready_before_enable_v max v(READY) from=0 to=$&tenable
@@ -97,60 +84,13 @@ let tclose = tenable + 2.9*tbb
 meas tran clamp_while_held_v min v(xdut.xbaseband.clamp) from=$&tenable to=$&tclose
 let clamp_v = v(xdut.xbaseband.clamp)
 let run_v = v(xdut.xbaseband.run)
-let ready_v = v(READY)
 meas tran tclamp when clamp_v=$&half fall=1 td=$&tenable
 meas tran trun when run_v=$&half rise=1 td=$&tenable
-let tready = -1
-let missing = 0
-meas tran tready when ready_v=$&half rise=1 td=$&tenable
-if tready le tenable
-  echo "READY never rose"
-  let tready = tstop
-  let missing = 1
-end
 let clamp_open_periods = (tclamp - tenable)/tbb
 let run_periods = (trun - tenable)/tbb
-let ready_periods = (tready - tenable)/tbb
 echo "clamp_open_periods = $&clamp_open_periods"
 echo "run_periods = $&run_periods"
 echo "ready_periods = $&ready_periods"
-
-* bias and common-mode nodes against their values at READY
-let vcm = v(xdut.xbaseband.vcm)
-let vbgm = v(xdut.xbaseband.vbgm)
-let ish = v(xdut.xbaseband.ish)
-let isq = v(xdut.xbaseband.isq)
-let gm_tail = v(xdut.xbaseband.gmt)
-let gm_cascode = v(xdut.xbaseband.gmc)
-let pbias_i = v(xdut.xbaseband.xshaper.xpath_i_pbias)
-let pbias_q = v(xdut.xbaseband.xshaper.xpath_q_pbias)
-let pcas_i = v(xdut.xbaseband.xshaper.xpath_i_pcas)
-let pcas_q = v(xdut.xbaseband.xshaper.xpath_q_pcas)
-let ncas_i = v(xdut.xbaseband.xshaper.xpath_i_ncas)
-let ncas_q = v(xdut.xbaseband.xshaper.xpath_q_ncas)
-let cm_vi1 = (v(xdut.xbaseband.xshaper.vi1p) + v(xdut.xbaseband.xshaper.vi1n))/2
-let cm_vq1 = (v(xdut.xbaseband.xshaper.vq1p) + v(xdut.xbaseband.xshaper.vq1n))/2
-let cm_vi2 = (v(xdut.xbaseband.vi2p) + v(xdut.xbaseband.vi2n))/2
-let cm_vq2 = (v(xdut.xbaseband.vq2p) + v(xdut.xbaseband.vq2n))/2
-let cm_gi = (v(xdut.xbaseband.gip) + v(xdut.xbaseband.gin))/2
-let cm_gq = (v(xdut.xbaseband.gqp) + v(xdut.xbaseband.gqn))/2
-let cm_out = (v(OUTP) + v(OUTN))/2
-let inside = time le tready
-let worst = 0
-foreach wave vcm vbgm ish isq gm_tail gm_cascode pbias_i pbias_q pcas_i pcas_q ncas_i ncas_q cm_vi1 cm_vq1 cm_vi2 cm_vq2 cm_gi cm_gq cm_out
-  let trace = $wave
-  meas tran at_ready find trace at=$&tready
-  meas tran at_enable find trace at=$&tenable
-  let band = 0.01*abs(at_ready)
-  let outside = inside*(abs(trace - at_ready) gt band)
-  let leaving = vecmax(outside*time)
-  let leaving = leaving gt tenable ? leaving : tenable
-  let periods = (leaving - tenable)/tbb
-  echo "$wave from $&at_enable V to $&at_ready V at READY, settled $&periods periods after enable"
-  let worst = periods gt worst ? periods : worst
-end
-let worst = missing gt 0 ? 1e3 : worst
-echo "settle_periods = $&worst"
 rusage totcputime
 .endc
 .end
