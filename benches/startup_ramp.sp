@@ -18,14 +18,19 @@ mudtone startup_ramp: supplies ramped from zero with enable low, then enable, ca
 .param fm={range > 0.5 ? 1.625e6 : 81.25e3}
 .param fc=416e6 tlo={1/fc} tbb={1/fm}
 .param tramp=2u tfirst=10n
+* At ss_cold the operating point with both supplies at zero does not solve (singular matrix at the
+* ncas diodes, which carry no current), so that corner starts the ramp from vstart=0.4. The bias
+* timer capacitor is held empty for that operating point, as it is after a start from zero.
+.param vstart=0
+.ic v(xdut.xbaseband.xbias.por)=0
 * enable rises just before a bbi edge, about a microsecond after the supplies reach their level
 .param tenable={tfirst + 5*tbb - 20n}
 
 * supplies ramped from zero through 1 ohm
-vdda_src vdda_s 0 pwl(0 0 {tramp} {vdd})
+vdda_src vdda_s 0 pwl(0 {vstart} {tramp} {vdd})
 vsense vdda_s vdda_r 0
 rvdda vdda_r VDDA 1
-vddd_src vddd_s 0 pwl(0 0 {tramp} {vddd})
+vddd_src vddd_s 0 pwl(0 {min(vstart, vddd)} {tramp} {vddd})
 rvddd vddd_s VDDD 1
 
 * Every input follows the VDDD ramp, as a driver on the same supply would, so no pin sits

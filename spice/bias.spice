@@ -31,6 +31,22 @@ xpkq ish_q kg VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 xpsi isq_i kg VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpsq isq_q kg VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* supply-up boost, the wide-range currents into ish and isq until the timer runs out
+* The keep-alive currents take several microseconds to form the power-down levels after a supply
+* ramp, so a release a microsecond later found V1 and V2 far below VCM and settled past two tone
+* periods. For the first 9 to 11 us after the supplies start (tt), xsw lets four wide-range mirror
+* copies on kg charge the lines. Once por sits at VDDA, xpt carries no current and the switch is
+* off, so the power-down draw is unchanged, and ENABLE high turns the copies off through kg.
+xpt por vbk VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* about 0.85 pF, charged by the 0.1 uA of xpt
+xct VSS por VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* a long switch, so that its leakage at ff_hot stays out of the lines
+xsw bs por VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpbi ish_i kg bs VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpbq ish_q kg bs VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpbsi isq_i kg bs VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpbsq isq_q kg bs VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * every mirror device is a w=1 unit with m, because a w=1 pfet_01v8 carries about 30% more
 * current per width than a w=4 one at the same vsg
 * ish outputs, one unit always on and three units for the wide range (0.5 uA a unit)
