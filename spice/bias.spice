@@ -34,14 +34,20 @@ xpsq isq_q kg VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 * supply-up boost, the wide-range currents into ish and isq until the timer runs out
 * The keep-alive currents take several microseconds to form the power-down levels after a supply
 * ramp, so a release a microsecond later found V1 and V2 far below VCM and settled past two tone
-* periods. For the first 9 to 11 us after the supplies start (tt), xsw lets four wide-range mirror
-* copies on kg charge the lines. Once por sits at VDDA, xpt carries no current and the switch is
-* off, so the power-down draw is unchanged, and ENABLE high turns the copies off through kg.
-xpt por vbk VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* about 0.85 pF, charged by the 0.1 uA of xpt
+* periods. Until por passes the first inverter, xsw lets four wide-range mirror copies on kg charge
+* the lines. Once por sits at VDDA, xpt carries no current and the switch is off, so the power-down
+* draw is unchanged, and ENABLE high turns the copies off through kg.
+xpt por vbk VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* about 0.85 pF, charged by the 0.05 uA of xpt
 xct VSS por VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* a long switch, so that its leakage at ff_hot stays out of the lines
-xsw bs por VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* por rises over microseconds, so the first inverter is long to keep its crossing current low
+xtn pw por VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtp pw por VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xun sg pw VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xup sg pw VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The switch gate swings rail to rail, so it is fully on while VDDA is still rising and leaks
+* little once off.
+xsw bs sg VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpbi ish_i kg bs VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpbq ish_q kg bs VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpbsi isq_i kg bs VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
