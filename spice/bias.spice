@@ -38,7 +38,7 @@ xpsq isq_q kg VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 * the lines. Once por sits at VDDA, xpt carries no current and the switch is off, so the power-down
 * draw is unchanged, and ENABLE high turns the copies off through kg.
 xpt por vbk VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* about 0.85 pF, charged by the 0.05 uA of xpt
+* about 0.85 pF in inversion, charged by a few tens of nA from xpt
 xct VSS por VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * por rises over microseconds, so the first inverter is long to keep its crossing current low
 xtn pw por VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
