@@ -40,7 +40,7 @@ ss_cold    1.249        0.138
 ff_hot     1.094        0.109
 =========  ===========  ===========
 
-With ENABLE low at tt, VDDA draws 15.1072 uA before and 15.1075 uA after the change, VDDD 0.611 uA, and VBGM sits at 1.0898 V in both (hand runs of the startup deck's first 0.5 us, from its operating point, commits 5f009fc and 4a72e8d). VBGM's running value at READY is 1.0896 V in both. powerdown at tt reads 301.2 mV (commit 4a72e8d).
+With ENABLE low at tt, VDDA draws 15.1072 uA before and 15.1075 uA after the change, VDDD 0.611 uA, and VBGM sits at 1.0898 V in both (hand runs of the startup deck's first 0.5 us, from its operating point, commits 5f009fc and 4a72e8d). At ff_hot, VDDA draws 17.3762 uA before and 17.3766 uA after, ish moves by 5 uV and VBGM sits at 1.1065 V in both (the same runs with the ff_hot deck). VBGM's running value at READY at tt is 1.0896 V in both. powerdown at tt reads 301.2 mV (commit 4a72e8d).
 
 Attempts
 --------
