@@ -71,7 +71,7 @@ xng gmt enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 * xpx has no cascode because node x comes within 0.1 V of VDDA at ss_cold
 xpx x vbk VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd x x m VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnp m m s VSS sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xnp m m s VSS sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.7 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xrl s VSS VSS sky130_fd_pr__res_high_po_0p35 l=265
 
 * follower, sunk by xnf, always on so that the clamped gates sit at VBGM in power-down

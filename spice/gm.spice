@@ -1,9 +1,11 @@
 * gm
 .subckt gm VDDA VSS gp gn gmt gmc dp dn
 
-* input pair, weak inversion for gm/id near 20
-xm1 dp gp sp VSS sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.35 m=40 mult=40 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xm2 dn gn sn VSS sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.35 m=40 mult=40 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* input pair
+* l=0.7 rather than 0.35 lowers the offset spread by 3 dB. Length adds less gate load for the
+* area than width does, and the 4 pF coupler makes up the swing that the extra load takes.
+xm1 dp gp sp VSS sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.7 m=40 mult=40 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm2 dn gn sn VSS sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.7 m=40 mult=40 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * split degeneration
 xrp sp tail VSS sky130_fd_pr__res_high_po_5p73 l=4
