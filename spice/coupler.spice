@@ -3,7 +3,7 @@
 
 * coupling caps, top plate on the gate side
 * Four 1 pF units a side keep about 0.92 of V2 on the gate against the Gm pair's 0.36 pF. The
-* units stay under the 40 um plate limit of the kit's DRC deck.
+* units stay under the 40 um plate width that the kit's DRC deck allows (capm.6).
 xcp gp inp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4 mult=4
 xcn gn inn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4 mult=4
 
