@@ -17,8 +17,8 @@ xgm_i VDDA VSS gip gin gmt gmc mip min gm
 xgm_q VDDA VSS gqp gqn gmt gmc mqp mqn gm
 
 * sign swap on the drain currents, with a fixed copy on I for equal drain loads
-xmux_i mip min VSS VDDD dip din mux
-xmux_q mqp mqn sel selb dqp dqn mux
+xmux_i VSS mip min VSS VDDD dip din mux
+xmux_q VSS mqp mqn sel selb dqp dqn mux
 
 * sine shapers, last
 xshaper VDDA VSS bb_i bb_ib bb_q bb_qb run runb rng VCM ish ish isq isq vi2p vi2n vq2p vq2n shaper

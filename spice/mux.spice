@@ -1,5 +1,5 @@
 * mux
-.subckt mux inp inn sel selb outp outn
+.subckt mux VSS inp inn sel selb outp outn
 
 * Each well sits on the Gm drain side, below the mixer side by the drop. The slight forward bias
 * lowers the threshold, and at ss_cold the switch sees barely more than its threshold (VSG near
@@ -12,4 +12,13 @@ xsn inn sel outn inn sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=
 * crossed pair, on while selb is low
 xcp inp selb outn inp sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xcn inn selb outp inn sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* nmos halves of each switch
+* The pfet's VSG is V(OUT), which follows VDDA, so in weak inversion at ss_cold VDDA ripple swung its
+* drop and with it the Gm drain and the tone (spurs at fc +/- fm/2). The nfet gate sits on VDDD, which
+* leaves about 0.4 V of overdrive at ss_cold and holds the drop there.
+xnsp inp selb outp VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnsn inn selb outn VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xncp inp sel outn VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xncn inn sel outp VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends mux

@@ -58,7 +58,7 @@ rsign sign inn 10k
 
 xcpl VDDA 0 VBGM inp inn clamp clampb gp gn coupler
 xgm VDDA 0 gp gn gmt gmc dp dn gm
-xmux dp dn sel selb mp mn mux
+xmux 0 dp dn sel selb mp mn mux
 
 * summer stand-in through the mixer's on switch
 vidp dpx mp 0
