@@ -2,10 +2,17 @@
 .subckt bias VDDA VSS IBIAS en enb rng rngb VCM VBGM ish_i ish_q isq_i isq_q gmt gmc
 
 * input diode and nmos sinks, 2 uA each
-xn0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnr sr IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnf VBGM IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnk vbk IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Each is a self-cascode, a w=8 device over the w=1 unit. The reference sink keeps only 0.29 V at
+* ss_cold and its drain follows VDDA, so as a plain unit it moved every mirror output by 0.34% for
+* 20 mV of VDDA (0.08% now).
+xn0u IBIAS IBIAS c0 VSS sky130_fd_pr__nfet_01v8 w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn0 c0 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnru sr IBIAS cr VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnr cr IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnfu VBGM IBIAS cf VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnf cf IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnku vbk IBIAS ck VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnk ck IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pmos reference with resistor-biased cascode
 xne vbpc en sr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -14,7 +21,9 @@ xpc0 vbp vbpc s0 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.
 xp0 s0 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down pull-up on the mirror gates
-xpe vbp en VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Long, because with VDDD 0.1 V under VDDA at ff_hot a short device leaked into vbp, and that leak
+* followed VDDA ripple.
+xpe vbp en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * always-on reference
 * It feeds the VBGM replica, so VBGM keeps its run value with ENABLE low, and the keep-alive
