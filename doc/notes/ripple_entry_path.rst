@@ -123,6 +123,7 @@ ss_cold (60 to 72 mV).
 On commit 02b95f7 the worse symbol reads -38.9 dBc at tt and -40.8 dBc at ss_cold, so ss_cold meets the target
 and tt misses it by 1.1 dB, 0.7 dB worse than before the changes, which is about the carrier-side cost of the nfet
 halves. The wanted tone reads 19.21 and 11.87 mV, and the power 0.763 and 0.565 mW (10.64 mV at ss_cold before).
+Without ripple at tt, tx_wide on commit 02b95f7 reads a sideband of 44.5 dBc (44.6 before) and a floor of -59.0 dBc.
 
 Remaining
 ---------
