@@ -51,7 +51,7 @@ let cm_out = (v(OUTP) + v(OUTN))/2
 * each node against its own value at READY
 let inside = time le tready
 let worst = 0
-foreach wave vcm vbgm ish isq gm_tail gm_cascode pbias_i pbias_q pcas_i pcas_q ncas_i ncas_q cm_vi1 cm_vq1 cm_vi2 cm_vq2 cm_gi cm_gq cm_out
+foreach wave vcm vbgm ish isq gm_tail gm_cascode pbias_i pbias_q pcas_i pcas_q ncas_i ncas_q cm_vi1 cm_vq1 cm_vi2 cm_vq2 cm_gi cm_gq
   let trace = $wave
   meas tran at_ready find trace at=$&tready
   meas tran at_enable find trace at=$&tenable
@@ -63,5 +63,28 @@ foreach wave vcm vbgm ish isq gm_tail gm_cascode pbias_i pbias_q pcas_i pcas_q n
   echo "$wave from $&at_enable V to $&at_ready V at READY, settled $&periods periods after enable"
   let worst = periods gt worst ? periods : worst
 end
+* output common mode over a tone period
+* With the carrier held, OUTP and OUTN carry the baseband tone itself, and the summer diodes put a
+* term at twice the tone on their common mode (15 mV at ff_hot in the narrow range). Its value at
+* READY is one point of that term, so the common mode is judged by its mean over the tone period
+* ending at each point, placed at the middle of that period.
+let from = tready - tbb
+meas tran at_ready avg cm_out from=$&from to=$&tready
+meas tran at_enable find cm_out at=$&tenable
+let band = 0.01*abs(at_ready)
+let leaving = tenable
+let window_end = tenable + tbb
+while window_end le tready
+  let from = window_end - tbb
+  meas tran window_mean avg cm_out from=$&from to=$&window_end
+  if abs(window_mean - at_ready) gt band
+    let leaving = window_end - tbb/2
+  end
+  let window_end = window_end + tbb/50
+end
+let periods = (leaving - tenable)/tbb
+echo "cm_out (tone-period mean) from $&at_enable V to $&at_ready V at READY, settled $&periods periods after enable"
+let worst = periods gt worst ? periods : worst
+
 let worst = missing gt 0 ? 1e3 : worst
 echo "settle_periods = $&worst"
