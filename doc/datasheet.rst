@@ -6,7 +6,7 @@ sensor, on SKY130 at 1.62 to 1.98 V and -20 to 85 C. A fixed 416 MHz carrier is 
 fc - fm for a zero by quadrature image-reject upconversion. The data bit only swaps the sign of the Q baseband
 signal, so the frequency-locked loop that makes the carrier never retunes between symbols. Each path turns its
 square-wave input into a 50 mV sine with a gm-C biquad, AC-coupled degenerated Gm stages turn the sines into
-currents, a PMOS multiplexer swaps the sign of the Q currents, and 16 LVT switches driven by four 25%-duty carrier
+currents, a multiplexer of CMOS switches swaps the sign of the Q currents, and 16 LVT switches driven by four 25%-duty carrier
 phases commutate the currents into diode-connected PMOS loads. The wide range puts the tone at 1.625 MHz for 6 MHz
 channels and the narrow range at 81.25 kHz for 300 kHz channels. Nothing is trimmed.
 
@@ -27,6 +27,14 @@ after every symbol change (a carrier of -6.3 dBc in a mismatch draw of commit 93
 shares the gate charge with the other coupling capacitor at every change. After the Gm stages both sides of each
 switch are low-impedance current nodes, so the swap moves no stored charge. The I path carries a copy of the
 multiplexer whose switches never change, so that all four Gm drains see the same load.
+
+Each multiplexer switch is an LVT PMOS with an NMOS half whose gate sits on VDDD. The PMOS alone works near its
+threshold at ss_cold, where its drop followed VDDA ripple and cost about 14% of the output. The Gm input pair is
+w=2.4 l=0.7 (40 fingers) and each coupling capacitor is 4 pF, so the pair's offset, which sets the carrier of a
+mismatch draw, is 3 dB lower than with l=0.35. The coupler is four times the plan's 1 pF (about 7,900 um2 of MIM in
+all). About 1.5 pF would only have kept the gate swing of the shorter pair (0.81 of V2), and at 4 pF the gates see
+0.92 of V2. The price is load on V2 (0.34 pF a node against 0.21 pF), which lowers V2 by 8% and the wide-range f0
+at ss_cold by about 2% (design note on the carrier of the mismatch draws).
 
 Pins
 ----
@@ -166,6 +174,10 @@ line is pulled low, the clamp is closed whatever the logic holds, and the VCM fi
 is therefore defined at every corner, and the start-up from ENABLE only has to finish what power-down left. VDDA
 draws 15.1 uA with ENABLE low at tt (operating point of the startup deck, commit 96012d9), besides the 10 uA
 that IBIAS sinks.
+
+For several microseconds after the supplies rise (7.6 us at tt), a timer in the bias block feeds the wide-range
+currents into ish and isq, so that ENABLE raised soon after power-up finds the bias lines formed. Once the timer has
+run out it draws no current, and the ENABLE-low draw is unchanged (15.1 uA at tt, commit 4a72e8d).
 
 DATA passes a two-flop synchroniser, and sel changes on a rising clk_bb edge. The swap acts on the Q Gm drain
 currents, so it moves no charge on the coupling capacitors and no load on the biquad. The output settles within a
@@ -604,10 +616,10 @@ The worst figure of each row over the five crossings is listed below, and the cr
      - at most 2
      - no
 
-A start-up from a supply ramp (0 to 1.8 V in 2 us with ENABLE low, at tt, wide range) read 2.31 tone periods on
-that commit and 2.34 on the present bias (commit 551a493), against 2. A microsecond after the ramp the power-down
-keep-alive currents have not yet charged the shaper's bias lines, and V2's common mode, reaching its level near 1.9
-tone periods, pushes the clamped gates and VBGM up.
+A start-up from a supply ramp (0 to VDD in 2 us with ENABLE low, ENABLE about 1 us later) reads 0.83, 0.95 and
+0.73 tone periods at tt, ss_cold and ff_hot in the wide range and 0.12 at tt in the narrow range (startup_ramp runs
+of commit 4a72e8d), against 2.28 at tt before the supply-up timer (commit 5f009fc). At ss_cold the ramp starts from
+0.4 V, because the operating point at zero supplies does not solve there.
 
 Cost
 ----

@@ -230,3 +230,11 @@ commit 495c9af, whose only change is the model's carrier, took 59.7 minutes and 
 30-minute aim and the two-core estimate (about 212 and 225 minutes) are missed. Neither tx_wide's CPU against the deck
 of commit 7984e0c side by side nor a whole run alone was measured on this netlist. The levers that remain are the
 device count at the carrier step and the carrier's breakpoints, as above.
+
+Side by side on 2026-12-23, with four to six other runs on the eight cores, ``signoff sim`` of tx_wide at tt (its
+plain run and its ripple run, one after the other) took 1,111 and 1,001 s on the deck and netlist of commit
+7984e0c (184,877 and 176,151 points, 2,112 s of CPU in all) and 1,158 and 1,281 s on those of commit cd171ee
+(163,385 and 163,186 points, 2,440 s). The present deck takes 1.04 and 1.16 times as long, against the target of
+0.6. Starting the second record sixteen carrier periods after the swap removed about 12% of the points, and the
+devices added since (the power-down keep-alive and steer sinks, the current-domain multiplexers and the supply-up
+timer) cost more per point than that saved.

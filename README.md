@@ -5,7 +5,7 @@ sensor, on SKY130 at 1.62 to 1.98 V and -20 to 85 C. A fixed 416 MHz carrier is 
 fc - fm for a zero by quadrature image-reject upconversion. The data bit only swaps the sign of the Q baseband
 signal, so the frequency-locked loop that makes the carrier never retunes between symbols. Each path turns its
 square-wave input into a 50 mV sine with a gm-C biquad, AC-coupled degenerated Gm stages turn the sines into
-currents, a PMOS multiplexer swaps the sign of the Q currents, and 16 LVT switches driven by four 25%-duty carrier
+currents, a multiplexer of CMOS switches swaps the sign of the Q currents, and 16 LVT switches driven by four 25%-duty carrier
 phases commutate the currents into diode-connected PMOS loads. The wide range puts the tone at 1.625 MHz for 6 MHz channels and the narrow
 range at 81.25 kHz for 300 kHz channels. Nothing is trimmed.
 
@@ -125,6 +125,9 @@ line is pulled low, the clamp is closed whatever the logic holds, and the VCM fi
 is therefore defined at every corner, and the start-up from ENABLE only has to finish what power-down left. VDDA
 draws 15.1 uA with ENABLE low at tt (operating point of the startup deck, commit 96012d9), besides the 10 uA
 that IBIAS sinks.
+For several microseconds after the supplies rise (7.6 us at tt), a timer in the bias block feeds the wide-range
+currents into the shaper's bias lines, so that ENABLE raised soon after power-up finds them formed; it draws no
+current once it has run out.
 
 DATA passes a two-flop synchroniser, and sel changes on a rising clk_bb edge. The swap acts on the Q Gm drain
 currents, so it moves no charge on the coupling capacitors and no load on the biquad. The output settles within a
