@@ -44,6 +44,7 @@ TITLES = {
 NUMBER = r"-?[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?"
 FIGURE = re.compile(rf"([A-Za-z_][A-Za-z0-9_]*)=({NUMBER})(?:\.\.({NUMBER}))?")
 ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
+POSTED = re.compile(rf"^([A-Za-z_][A-Za-z0-9_]*) = ({NUMBER})$", re.M)
 
 
 def job_name(corner, bench, rng):
@@ -93,6 +94,11 @@ def parse(corner, bench, rng, folder):
         match = ROW.match(line)
         if match:
             result["rows"][match.group(1)] = f"{match.group(2)}: {match.group(3)}"
+
+    # the summary line names only the first figures, so the rest come from the measurement's own log
+    for log in sorted(Path(folder).glob(f"spec/{bench}/*/post.log")):
+        for key, value in POSTED.findall(log.read_text()):
+            result["figures"].setdefault(key, [float(value), float(value)])
     return result
 
 
