@@ -209,10 +209,8 @@ and the bias therefore never move while run or READY is high.
 Results
 -------
 
-The figures below are from the clean-clone CI runs of commits e1a4cfc and 495c9af, which ran ``signoff run`` on
-both configurations. Both commits have the same netlists and transistor decks. 495c9af only runs the model's carrier
-from time zero, so model_agreement comes from its run and every other figure from that of e1a4cfc. The source
-column says what was simulated:
+The figures below are from the clean-clone CI run of commit 918d178, which ran ``signoff run`` on both
+configurations and ended SIGNOFF PASS for both. The source column says what was simulated:
 
 - extracted core: the shaper as Magic's capacitance extraction with its fingers merged, every other block as a
   transistor schematic, and the logic in Icarus
@@ -244,87 +242,87 @@ DATA = 0 and DATA = 1 follow in brackets. The split of the logic's slacks betwee
      - 1
      - yes
      - extracted core
-     - CI e1a4cfc
+     - CI 918d178
    * - sideband_wide (dBc)
      - at least 30
-     - 44.6 (44.6, 45.5)
-     - 46.3 (47.3, 46.3)
-     - 45.5 (45.5, 48.5)
+     - 44.5 (44.5, 45.6)
+     - 43.9 (43.9, 45.1)
+     - 46.2 (46.2, 48.9)
      - yes
      - extracted core
-     - CI e1a4cfc
+     - CI 918d178
    * - sideband_mismatch (dBc, worst of 8 samples)
      - at least 26
-     - 35.8
+     - 35.7
      -
      -
      - yes
      - extracted core
-     - CI e1a4cfc
+     - CI 918d178
    * - narrow_suppression (dB)
      - at least 30
-     - 67.1
-     - 62.1
-     - 64.1
+     - 67.7
+     - 72.4
+     - 64.3
      - yes
      - extracted core
-     - CI e1a4cfc
+     - CI 918d178
    * - spur_3fm (dBc)
      - at most -24
-     - -33.4
-     - -32.1
-     - -34.1
+     - -33.0
+     - -32.0
+     - -33.8
      - yes
      - extracted core
-     - CI e1a4cfc
+     - CI 918d178
    * - spur_3fm_narrow (dBc)
      - at most -24
-     - -32.6
-     - -31.4
-     - -33.5
+     - -32.7
+     - -31.3
+     - -33.3
      - yes
      - extracted core
-     - CI e1a4cfc
+     - CI 918d178
    * - ripple_spurs (dBc, 20 mV at 812.5 kHz on VDDA)
      - at most -30
-     - -39.6
-     - -37.2
-     - -39.5
+     - -38.3
+     - -40.8
+     - -39.4
      - yes
      - extracted core
-     - CI e1a4cfc
+     - CI 918d178
    * - amplitude (mV peak differential)
      - at least 10
-     - 18.8
-     - 10.6
-     - 30.9
+     - 18.4
+     - 11.2
+     - 30.5
      - yes
      - extracted core
-     - CI e1a4cfc
+     - CI 918d178
    * - power (mW, VDDA, wide range)
      - at most 1.0 at tt
-     - 0.753
-     - 0.539
-     - 1.006
+     - 0.763
+     - 0.562
+     - 1.014
      - yes (tt only)
      - extracted core
-     - CI e1a4cfc
+     - CI 918d178
    * - carrier_feedthrough (dBc, both symbols)
      - at most -20
-     - -31.9 (-32.0, -31.9)
-     - -32.9 (-34.1, -32.9)
-     - -34.7 (-34.7, -34.7)
+     - -43.6 (-44.4, -43.6)
+     - -41.5 (-44.5, -41.5)
+     - -42.3 (-42.3, -42.3)
      - yes
      - extracted core
-     - CI e1a4cfc
+     - CI 918d178
    * - carrier_feedthrough_mismatch (dBc, worst of 8 samples)
      - at most -20
-     - -17.2
+     - -24.1
      -
      -
-     - no (pending)
+     - yes
      - extracted core
-     - CI e1a4cfc
+     - CI 918d178
    * - biquad_stability (deg, wide / narrow)
      - at least 30
      - 38.2 / 38.8
@@ -332,71 +330,71 @@ DATA = 0 and DATA = 1 follow in brackets. The split of the logic's slacks betwee
      - 38.6 / 38.8
      - yes
      - schematic
-     - CI e1a4cfc
+     - CI 918d178
    * - cmfb_stability (deg, worst loop, wide / narrow)
      - at least 45
-     - 49.0 / 47.0
-     - 56.4 / 46.8
+     - 49.1 / 47.0
+     - 57.4 / 46.8
      - 47.3 / 46.8
      - yes
      - schematic
-     - CI e1a4cfc
+     - CI 918d178
    * - startup (tone periods, worst node against its value at READY, wide / narrow)
      - at most 2
-     - 1.18 / 0.12
-     - 1.25 / 0.14
-     - 1.09 / 0.11
+     - 1.14 / 0.50
+     - 1.23 / 0.52
+     - 1.05 / 0.11
      - yes
      - extracted core
-     - CI e1a4cfc
+     - CI 918d178
    * - powerdown_hold (mV above VDDA, ENABLE low)
      - at most 400
      - 301
-     - 263
-     - 328
+     - 262
+     - 327
      - yes
      - extracted core
-     - CI e1a4cfc
+     - CI 918d178
    * - iq_phase_sigma_wide (deg, 8 samples, carrier static)
      - at most 1.0
-     - 0.57
+     - 0.66
      -
      -
      - yes
      - extracted core
-     - CI e1a4cfc
+     - CI 918d178
    * - iq_gain_sigma_wide (%, 8 samples, carrier static)
      - at most 1.7
-     - 1.59
+     - 1.06
      -
      -
      - yes
      - extracted core
-     - CI e1a4cfc
+     - CI 918d178
    * - sideband_stretch (dBc, stretch)
      - at least 40 at tt
-     - 44.6
+     - 44.5
      -
      -
      - yes
      - extracted core
-     - CI e1a4cfc
+     - CI 918d178
    * - model_agreement (dB, model against transistors, 3 samples)
      - at most 3
-     - 1.58 (0.16, 1.58, 0.98)
+     - 1.83 (0.16, 1.83, 0.47)
      -
      -
      - yes
      - model and extracted core
-     - CI 495c9af
+     - CI 918d178
    * - model_yield (%, 1,000 draws at 30 dBc, stretch)
      - at least 99
-     - 99.8
+     - 100.0
      -
      -
      - yes
      - model
-     - CI e1a4cfc
+     - CI 918d178
    * - model data record (instantaneous frequency)
      - none
      - 256 of 256 symbols right in both ranges; worst 59.9 dBc wide, 34.9 dBc narrow
@@ -412,7 +410,7 @@ DATA = 0 and DATA = 1 follow in brackets. The split of the logic's slacks betwee
      -
      - yes
      - logic
-     - CI e1a4cfc
+     - CI 918d178
    * - ctrl_reset (unknown outputs after reset)
      - 0
      - 0
@@ -420,7 +418,7 @@ DATA = 0 and DATA = 1 follow in brackets. The split of the logic's slacks betwee
      -
      - yes
      - logic
-     - CI e1a4cfc
+     - CI 918d178
    * - ctrl_setup_slack (ns, slow and fast corners, 5% derate)
      - at least 0
      - 14.39 (slow 14.39, fast 14.81)
@@ -428,7 +426,7 @@ DATA = 0 and DATA = 1 follow in brackets. The split of the logic's slacks betwee
      -
      - yes
      - logic
-     - CI e1a4cfc
+     - CI 918d178
    * - ctrl_hold_slack (ns, slow and fast corners, 5% derate)
      - at least 0
      - 0.154 (slow 0.614, fast 0.154)
@@ -436,7 +434,7 @@ DATA = 0 and DATA = 1 follow in brackets. The split of the logic's slacks betwee
      -
      - yes
      - logic
-     - CI e1a4cfc
+     - CI 918d178
    * - ctrl_route_violations
      - 0
      - 0
@@ -444,15 +442,15 @@ DATA = 0 and DATA = 1 follow in brackets. The split of the logic's slacks betwee
      -
      - yes
      - logic
-     - CI e1a4cfc
+     - CI 918d178
 
 The model's parameters are fitted to a static-carrier baseband run of the same netlist and draw, never to the run
 it is compared with (the model's description gives the fit). The model's deck runs its carrier from time zero,
 because a carrier started a tone period before READY left the model's image drifting for about three tone
 periods, which the transistors do not show (design note on the model's image drift). model_yield used spreads of
-1.63% (Q/I gain) and 0.57 deg (phase) from eight static-carrier draws at tt.
+1.06% (Q/I gain) and 0.66 deg (phase) from eight static-carrier draws at tt.
 
-The power row holds at tt alone, so the 1.006 mW at ff_hot does not miss it. The stability rows open the loops on
+The power row holds at tt alone, so the 1.014 mW at ff_hot does not miss it. The stability rows open the loops on
 schematic copies of the shaper path, because the extracted core is flat and its loops cannot be opened, so their
 margins are schematic figures.
 
@@ -468,52 +466,52 @@ The figures below are printed by the same runs but held by no row.
      - ff_hot
      - Budget
    * - f0/fm, wide / narrow (loops, extracted core)
-     - 0.784 / 0.833
-     - 0.705 / 0.665
-     - 0.849 / 0.997
+     - 0.790 / 0.842
+     - 0.721 / 0.687
+     - 0.853 / 1.002
      - 0.8 to 1.2 of the nominal 0.875
    * - floor_dbc (half-integer bins, worse symbol, extracted core)
-     - -58.5
-     - -47.4
-     - -62.6
+     - -58.3
+     - -48.4
+     - -64.6
      - -65 or lower
    * - carrier_dbc of the first tone period after the swap
-     - -31.8
-     - -32.8
-     - -34.6
+     - -43.3
+     - -41.2
+     - -42.0
      - none
    * - sideband_dbc of the first tone period after the swap
-     - 45.7
-     - 46.9
-     - 48.5
+     - 46.0
+     - 45.5
+     - 49.0
      - none
    * - mixer switch drive (mV, VDDD - V(OUT) - VT, shaper_narrow, narrow range)
-     - 463
-     - 489
+     - 465
+     - 498
      - 328
      - 200 or more
 
 Carrier
 ~~~~~~~
 
-The carrier bin reads -31.9, -32.9 and -34.7 dBc at tt, ss_cold and ff_hot with no mismatch, within 0.1 dB
-between the symbols. It comes from about -0.7 mV of DC on the Gm gates of both paths: the coupler stores V2 when
-the clamp opens, and the running mean of V2 sits 0.7 to 1.3 mV below that value in every draw. Before the
-power-down state was defined, the shaper left power-down with differential charge that rang through the clamp
-interval, and the carrier read -30.1 and -26.0 dBc at tt and ss_cold (design note on the clamp-release carrier).
+The carrier bin reads -43.6, -41.5 and -42.3 dBc at tt, ss_cold and ff_hot with no mismatch, and the two symbols
+agree within 3 dB. It comes from the DC that each path carries into the mixer: the coupler stores V2 when the clamp
+opens, and the running mean of V2 sits slightly below that value, so the Gm gates carry a fraction of a millivolt of
+DC. Before the power-down state was defined, the shaper left power-down with differential charge that rang through
+the clamp interval, and the carrier read -30.1 and -26.0 dBc at tt and ss_cold (design note on the clamp-release
+carrier).
 
-Over the eight mismatch draws at tt the carrier reads -17.2, -21.9, -36.6, -21.3, -32.2, -23.8, -30.8 and
--37.2 dBc (worse symbol), and both symbols of a draw agree within 2.7 dB, because the swap follows the Gm stages.
-The spread is the offset of the Gm pairs (0.84% of the tail current, one sigma), so the first draw misses the
--20 dBc of carrier_feedthrough. With the swap ahead of the coupler the symbol after a swap read up to -6.3 dBc
-(CI run of commit 939415b).
+Over the eight mismatch draws at tt the carrier reads -37.2, -36.6, -24.1, -35.5, -31.4, -32.3, -29.2 and
+-44.3 dBc (worse symbol), and the two symbols of a draw agree within 4.5 dB, because the swap follows the Gm
+stages. The spread is the offset of the Gm pairs. With the pair at w=2.4 l=0.7 and the 4 pF coupler it is 3 dB
+lower against the gate swing than with l=0.35 and 1 pF, where the worst draw read -17.2 dBc (CI run of commit
+e1a4cfc). The draws depend on the device list, so those of this netlist are not the draws of that run. With the
+swap ahead of the coupler the symbol after a swap read up to -6.3 dBc (CI run of commit 939415b).
 
-The eight mismatch samples read 39.6, 44.8, 35.8, 38.7, 36.0, 38.7, 37.3 and 39.4 dBc of sideband suppression
-(worse symbol). The static-carrier baseband runs of the same draws gave I/Q gain errors from -0.9 to 3.3% and phase
-errors from -1.07 to 0.64 deg at the Gm drains. The nominal sideband fell from 52.3 to 57.3 dBc (tx_wide runs of
-commit f3090a1) to 44.6 to 46.3 dBc once the idle steer sinks were drawn, because the routing now loads the I
-path's integrator nodes with 6 to 14 fF more than the Q path's (design note on the leading path after the idle
-steer rows).
+The eight mismatch samples read 39.7, 43.4, 39.4, 36.1, 35.7, 35.9, 41.4 and 43.6 dBc of sideband suppression
+(worse symbol). The nominal sideband fell from 52.3 to 57.3 dBc (tx_wide runs of commit f3090a1) to 43.9 to
+46.2 dBc once the idle steer sinks were drawn, because the routing now loads the I path's integrator nodes with 6 to
+14 fF more than the Q path's (design note on the leading path after the idle steer rows).
 
 The drawn core passes DRC in KLayout's and Magic's decks with no error, and LVS matches. Its area is 79,639 um2.
 
@@ -523,22 +521,22 @@ Plots
 ``make datasheet-plots RUN=build/signoff/mudtone`` draws the plots below from the folder of a whole sign-off run.
 It also takes several ``signoff sim --out`` folders in RUN, together with CORNERS and PLOTS for the corners and
 plots that they hold, and COMMIT for the commit that the runs simulated. The spectrum, sideband and mismatch
-plots below were drawn from the folder of the CI run of commit e1a4cfc in the results table, and the layout plot
-from the layout of the same commit.
+plots below were drawn from the folder of the CI run of commit 918d178 in the results table, and the layout plot
+from the layout of commit e1a4cfc, which is the same drawn core.
 
 .. figure:: spectrum_corners.png
 
    Output spectrum from fc - 4 fm to fc + 4 fm at each corner, both symbols, relative to each symbol's wanted
-   tone, from the tx_wide runs without ripple of commit e1a4cfc. The dashed line is the sideband row's 30 dBc.
+   tone, from the tx_wide runs without ripple of commit 918d178. The dashed line is the sideband row's 30 dBc.
 
 .. figure:: sideband_corners.png
 
-   Unwanted sideband at each corner and symbol, from the same runs of commit e1a4cfc.
+   Unwanted sideband at each corner and symbol, from the same runs of commit 918d178.
 
 .. figure:: mismatch_draws.png
 
    Sideband suppression of the eight transistor mismatch samples at tt (worse symbol) against the model's 1,000
-   draws, from the tx_wide and model_yield runs at tt of the CI run of commit e1a4cfc.
+   draws, from the tx_wide and model_yield runs at tt of the CI run of commit 918d178.
 
 .. figure:: shaper_layout.png
 
@@ -554,12 +552,10 @@ Crossings
 
 The locked corners pair slow devices with cold, low supply and high passives, and fast devices with hot, high
 supply and low passives. Each block's shortest bench was also run at five crossings that those corners leave out
-(ss_hot, ff_cold, ff_hot_low_supply, ss_cold_rc_low and ff_hot_rc_high), on commit cb16c9f, with the shaper as its
-extracted core and every other block as schematic. That commit came before the shared bias lines, the longer Gm
-tail reference, the I/Q walls in the layout, the swap after the Gm stages and the defined power-down state, and
-the crossings have not been run again on the current netlist. Only the start-up was run again at the ff_cold
-crossing on the present bias (commit 551a493): 1.24 tone periods wide and 0.13 narrow, which meets the row.
-The worst figure of each row over the five crossings is listed below, and the crossing results give every run.
+(ss_hot, ff_cold, ff_hot_low_supply, ss_cold_rc_low and ff_hot_rc_high), on the netlist of commit 918d178 (runs
+beside its CI run, the document generated on commit 8368b4f), with the shaper as its extracted core and every
+other block as schematic. The worst figure of each row over the five crossings is listed below, and the crossing
+results give every run.
 
 .. list-table::
    :header-rows: 1
@@ -571,55 +567,67 @@ The worst figure of each row over the five crossings is listed below, and the cr
      - Limit
      - Met
    * - f0_wide, f0_narrow (of typical)
-     - 0.8775 and 1.155
+     - 0.8868 and 1.16
      - ss_hot, ff_hot_low_supply
      - 0.8 to 1.2
      - yes
    * - sideband_wide (dBc)
-     - 35.55
-     - ff_hot_low_supply
+     - 44.03
+     - ff_hot_rc_high
      - at least 30
      - yes
    * - spur_3fm (dBc)
-     - -32.45
+     - -31.84
      - ss_hot
      - at most -24
      - yes
    * - amplitude (mV)
-     - 19.53
+     - 15.65
      - ss_hot
      - at least 10
      - yes
    * - narrow_suppression (dB)
-     - 54.47
-     - ff_hot_low_supply
+     - 61.59
+     - ss_hot
      - at least 30
      - yes
    * - spur_3fm_narrow (dBc)
-     - -31.7
-     - ss_hot
+     - -32.29
+     - ff_hot_rc_high
      - at most -24
      - yes
    * - biquad_stability (deg)
-     - 38.08
-     - ss_hot, ff_hot_rc_high
+     - 37.92
+     - ss_hot
      - at least 30
      - yes
    * - cmfb_stability (deg)
-     - 45.18
+     - 45.53
      - ff_cold
      - at least 45
      - yes
    * - startup, wide (tone periods)
-     - 2.091
-     - ff_cold
+     - 1.335
+     - ss_hot
+     - at most 2
+     - yes
+   * - startup, narrow (tone periods)
+     - 3.006
+     - ff_hot_rc_high
      - at most 2
      - no
 
+The narrow-range start-up at ff_hot_rc_high is set by V1's common mode, which steps 12.5 mV when the shaper is
+released at three tone periods and settles within 0.01 periods, 0.5 mV outside the 1% band; every other node has
+settled by 0.11 periods (the release step was traced from a rerun of the bench's deck). The shaper_narrow run at
+ss_hot prints a Gm tail cascode margin of -16 mV, so that cascode leaves saturation there.
+
 A start-up from a supply ramp (0 to VDD in 2 us with ENABLE low, ENABLE about 1 us later) reads 0.83, 0.95 and
 0.73 tone periods at tt, ss_cold and ff_hot in the wide range and 0.12 at tt in the narrow range (startup_ramp runs
-of commit 4a72e8d), against 2.28 at tt before the supply-up timer (commit 5f009fc). At ss_cold the ramp starts from
-0.4 V, because the operating point at zero supplies does not solve there.
+of commit 4a72e8d, output common mode compared instantaneously), against 2.28 at tt before the supply-up timer
+(commit 5f009fc). On the netlist of commit 918d178, with the output common mode judged by its tone-period mean, it
+reads 1.06 at tt (crossing results). At ss_cold the ramp starts from 0.4 V, because the operating point at zero
+supplies does not solve there.
 
 Cost
 ----
@@ -633,20 +641,20 @@ Cost
      - Measured
    * - the whole CI run on a clean clone, 8 cores
      - 30 min
-     - 55.9 min (e1a4cfc), 59.7 min (495c9af) (495c9af)
+     - 55.0 min (918d178, with two to three crossing runs beside it)
    * - its CPU total (user plus sys)
      - none
-     - 423.0 min (e1a4cfc), 449.5 min (495c9af) (495c9af)
+     - 356.1 min (918d178)
    * - the same on two cores (estimate: CPU total over two, not measured)
      - 120 min
-     - about 212 min (e1a4cfc), about 225 min (495c9af) (495c9af)
+     - about 178 min (918d178)
    * - one tx_wide run against the deck of commit 7984e0c, side by side
      - 0.6
-     - not measured side by side
+     - 1.04 at tt, 1.16 with ripple (deck of cd171ee)
 
 The seventeen whole-circuit runs (three corners, three ripple runs, eight mismatch samples and the three of
-model_agreement) take two waves of about 22 to 26 minutes with nine runs side by side on eight cores. tx_wide holds
-the carrier static until a tone period before READY and starts its second record sixteen carrier periods after the
+model_agreement) take two waves of about 26 minutes with nine runs side by side on eight cores. tx_wide holds the
+carrier static until a tone period before READY and starts its second record sixteen carrier periods after the
 swap. KLU was tried on the present circuit and is not used: at tt it took more points than the default solver and
 moved a figure by 0.49 dB, and at ss_cold its operating point still needs true gmin stepping. The levers measured so
 far are in the note on the tx_wide CPU time.
@@ -656,20 +664,20 @@ Known limits
 
 These items of the specification and the plan are open. Each stands in the pending list.
 
-- carrier_feedthrough_mismatch misses: the first of the eight draws reads -17.2 dBc against -20 dBc. The spread is
-  the Gm pairs' own offset. Twice the pair area would take the ss_cold amplitude under the amplitude row.
-- ripple_spurs reads -39.6, -37.2 and -39.5 dBc against the plan's -40 dBc target (the row's -30 dBc is met). VCM
-  is low-passed, and the OTA tails have not been lengthened or cascoded.
-- The output amplitude at ss_cold is 10.6 mV, which meets the row's 10 mV but misses the plan's 13 mV budget.
-- The half-integer floor of the tx_wide spectrum is -58.5 dBc at tt and -47.4 dBc at ss_cold against the plan's
+- ripple_spurs reads -38.3, -40.8 and -39.4 dBc against the plan's -40 dBc target (the row's -30 dBc is met). At tt
+  the ripple enters through the mixer switch drive, whose carrier levels follow VDDD while the switch sources follow
+  VDDA. The OTA tails keep 60 to 72 mV above saturation at ss_cold against the plan's 0.1 V.
+- The output amplitude at ss_cold is 11.2 mV, which meets the row's 10 mV but misses the plan's 13 mV budget.
+- The half-integer floor of the tx_wide spectrum is -58.3 dBc at tt and -48.4 dBc at ss_cold against the plan's
   -65 dBc.
-- The wide-range f0 at ss_cold is 0.705 fm, and the narrow-range f0 spreads from 0.80 to 1.20 of its typical
-  value, at the edges of the budget.
-- The bias block draws 0.074 mW at tt against its 0.05 mW share, and 11.9 uA from VDDA with ENABLE low.
+- The bias block draws 0.074 mW at tt against its 0.05 mW share (block run before the supply-up timer and the
+  self-cascode reference sinks, not measured again).
 - The drawn shaper core is 79,639 um2 against the 0.06 mm2 budget.
 - The phase margins come from schematic copies of the shaper path, and only f0 from the extracted core.
-- Start-up after a supply ramp reads 2.34 tone periods against 2, and the crossings have not been run on the
-  current netlist.
+- At the ff_hot crossing with high passives the narrow-range start-up reads 3.01 tone periods, because V1's common
+  mode steps 12.5 mV at the release, 0.5 mV outside the 1% band.
+- At ss_cold the supply-ramp start-up is simulated from 0.4 V, because the operating point at zero supplies does
+  not solve.
 - KLU is not used (see Cost), and CI misses its 30-minute aim on eight cores and, by its CPU total, the 120 minutes
   that a two-core machine allows.
 - The RF core is not drawn yet.

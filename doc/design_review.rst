@@ -172,13 +172,13 @@ A row of the pending list is named where that run does not exist yet or its figu
        the I drains. This departs from the specification's block order, in which the multiplexer feeds the Gm
        stage, because no switch ahead of the coupler or at the Gm gates can swap without moving stored charge.
      - ``carrier_feedthrough`` and ``carrier_feedthrough_mismatch`` (tx_wide, both symbols); the sideband and
-       carrier of the first tone period after the swap, printed by tx_wide (In the CI run of commit e1a4cfc both symbols' carriers agree within 0.1 dB at every corner and within 2.7 dB in every draw, and the first period after the swap reads 45.7 to 48.5 dBc of sideband).
+       carrier of the first tone period after the swap, printed by tx_wide (In the CI run of commit 918d178 both symbols' carriers agree within 3 dB at every corner and within 4.5 dB in every draw, and the first period after the swap reads 45.5 to 49.0 dBc of sideband).
    * - 23
      - The I and Q Gm tails came from separate mirror outputs, each with its own reference, so their currents
        differed by 2.5 to 3% and the Q/I gain by about 2%.
      - ``iq_gain_sigma_wide`` missed, stretch yield missed
      - One Gm tail line through one reference feeds both stages, so the tails differ only by their own devices.
-     - ``iq_gain_sigma_wide`` and ``model_yield`` (1.59% and 99.8% in the CI run of commit e1a4cfc, against 2.89% and 96.2% before).
+     - ``iq_gain_sigma_wide`` and ``model_yield`` (1.06% and 100.0% in the CI run of commit 918d178, against 2.89% and 96.2% before).
    * - 24
      - With ENABLE low the shaper's bias lines, cascodes and OTA tails were set by leakage alone. KLU found the
        ss_cold operating point only by gmin stepping, and start-up was a slew-limited chain that missed at the
@@ -188,26 +188,31 @@ A row of the pending list is named where that run does not exist yet or its figu
      - Every bias line and the nodes it feeds are held by ENABLE switches, and the startup bench judges every bias
        and common-mode node against its value at READY.
      - ``startup`` at every corner and range; the ff_cold crossing and the supply ramp in the crossing results
-       (1.09 to 1.25 tone periods wide in the CI run of commit e1a4cfc; 1.24 at the ff_cold crossing and 2.34 after a ramp on commit 551a493, the ramp in the pending list).
+       (1.05 to 1.23 tone periods wide in the CI run of commit 918d178; 1.20 at the ff_cold crossing and 1.06 after
+       a ramp at tt on its netlist). A supply-up timer in bias forms the lines after a ramp (2.28 periods before it).
+       The narrow-range start-up at the ff_hot_rc_high crossing reads 3.01, in the pending list.
    * - 25
      - Every corner had VDDD equal to VDDA, while the pin table lets VDDD sit 0.1 V lower. At ff_hot that leaves the
        mixer switches about 0.07 V of drive.
      - every row unverified at a legal operating point
      - The locked ff_hot corner sets VDDD = 1.88 V, and the summer gives 0.2 V of switch drive there.
-     - Every row at ff_hot; the switch drive printed by shaper_narrow (328 mV of switch drive at ff_hot in the CI run of commit e1a4cfc).
+     - Every row at ff_hot; the switch drive printed by shaper_narrow (328 mV of switch drive at ff_hot in the CI run of commit 918d178).
    * - 26
      - VCM was a bare divider of VDDA, and the OTA tails sat near the edge of saturation at ss_cold, so the supply
        ripple reached every OTA's current in both paths alike.
      - ``ripple_spurs`` at -30.8 dBc at ss_cold against -30
-     - VCM low-passed with a bypass that charges it during the clamp period, and longer or cascoded OTA tails.
-     - ``ripple_spurs`` at every corner (-39.6, -37.2 and -39.5 dBc in the CI run of commit e1a4cfc; the -40 dBc target and the OTA tails in the pending list).
+     - VCM low-passed with a bypass that charges it during the clamp period. The ripple was then traced to the
+       mux switches and the bias reference sinks at ss_cold and to the mixer switch drive at tt, so the mux
+       switches got nfet halves and the reference sinks became self-cascodes; the OTA tails were not changed.
+     - ``ripple_spurs`` at every corner (-38.3, -40.8 and -39.4 dBc in the CI run of commit 918d178; the -40 dBc target at tt and the OTA tails in the pending list).
    * - 27
      - CI took 129.8 min and 793 CPU-min on 8 cores. The default solver's LU factorisation took 40% of a
        whole-circuit run, and the carrier ran 6.1 tone periods, 1.8 of them only to let the swap's kick ring down.
      - nothing lands from a slow or two-core machine
      - KLU once the power-down state is defined, and the second record a few carrier periods after the swap.
      - The clean-clone CI's wall time and CPU total in the README's cost table; tx_wide's CPU side by side
-       (55.9 min and 423.0 CPU-min for commit e1a4cfc; KLU was measured and rejected, and both targets are in the pending list).
+       (55.0 min and 356.1 CPU-min for commit 918d178; tx_wide at 1.04 of the deck of commit 7984e0c side by side;
+       KLU was measured and rejected, and the targets are in the pending list).
    * - 28
      - A swap at the Gm gates, after the coupler, shares each gate node's charge with the other coupling capacitor
        at every symbol change, which walks the gates to minus the signal at the swap instant (about -10.5 dBc of
@@ -220,7 +225,8 @@ A row of the pending list is named where that run does not exist yet or its figu
        pair, and a -30 dBc row would pass all eight draws with a probability of 0.2%.
      - a row that cannot pass without seven times the pair area
      - ``carrier_feedthrough`` at -20 dBc at every corner and in every draw, aim -30 dBc.
-     - ``carrier_feedthrough_mismatch`` (-17.2 dBc in the worst of eight draws of the CI run of commit e1a4cfc, in the pending list).
+     - ``carrier_feedthrough_mismatch`` (-24.1 dBc in the worst of eight draws of the CI run of commit 918d178,
+       after the Gm pair went to l=0.7 and the coupler to 4 pF; -17.2 dBc before).
    * - 30
      - KLU and a shorter carrier bring a run to about half its CPU, and seventeen runs still need about 377 CPU-min
        on a slow day. A carrier started later than a tone period before READY moved the first record's model

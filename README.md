@@ -22,9 +22,8 @@ range at 81.25 kHz for 300 kHz channels. Nothing is trimmed.
 
 ## Results
 
-The figures below are from the clean-clone CI runs of commits e1a4cfc and 495c9af (`signoff run` of both
-configurations). The two commits have the same netlists and transistor decks, and 495c9af only lets the model's
-deck run its carrier from time zero, so model_agreement comes from 495c9af and every other figure from e1a4cfc.
+The figures below are from the clean-clone CI run of commit 918d178 (`signoff run` of both configurations),
+which ended SIGNOFF PASS for both.
 In every bench of `signoff/mudtone.toml` the shaper is the extracted core (Magic's capacitance extraction with its
 fingers merged, `build/merged/shaper.spice`) and every other block is a schematic, all as transistors, with the
 logic in Icarus. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and
@@ -35,25 +34,25 @@ and the row takes the worse; the figures for DATA = 0 and DATA = 1 follow in bra
 | Row | Limit | tt | ss_cold | ff_hot | Met |
 |---|---|---|---|---|---|
 | function_tt, function (tone_ok) | 1 | 1 | 1 | 1 | yes |
-| sideband_wide (dBc, extracted core) | at least 30 | 44.6 (44.6, 45.5) | 46.3 (47.3, 46.3) | 45.5 (45.5, 48.5) | yes |
-| sideband_mismatch (dBc, worst of 8 samples, extracted core) | at least 26 | 35.8 | | | yes |
-| narrow_suppression (dB, extracted core) | at least 30 | 67.1 | 62.1 | 64.1 | yes |
-| spur_3fm (dBc) | at most -24 | -33.4 | -32.1 | -34.1 | yes |
-| spur_3fm_narrow (dBc) | at most -24 | -32.6 | -31.4 | -33.5 | yes |
-| ripple_spurs (dBc, 20 mV at 812.5 kHz) | at most -30 | -39.6 | -37.2 | -39.5 | yes |
-| amplitude (mV peak differential) | at least 10 | 18.8 | 10.6 | 30.9 | yes, 0.64 mV to spare at ss_cold |
-| power (mW, VDDA, wide) | at most 1.0 at tt | 0.753 | 0.539 | 1.006 | yes (tt only) |
-| carrier_feedthrough (dBc, both symbols) | at most -20 | -31.9 | -32.9 | -34.7 | yes |
-| carrier_feedthrough_mismatch (dBc, worst of 8 samples) | at most -20 | -17.2 | | | no (pending) |
+| sideband_wide (dBc, extracted core) | at least 30 | 44.5 (44.5, 45.6) | 43.9 (43.9, 45.1) | 46.2 (46.2, 48.9) | yes |
+| sideband_mismatch (dBc, worst of 8 samples, extracted core) | at least 26 | 35.7 | | | yes |
+| narrow_suppression (dB, extracted core) | at least 30 | 67.7 | 72.4 | 64.3 | yes |
+| spur_3fm (dBc) | at most -24 | -33.0 | -32.0 | -33.8 | yes |
+| spur_3fm_narrow (dBc) | at most -24 | -32.7 | -31.3 | -33.3 | yes |
+| ripple_spurs (dBc, 20 mV at 812.5 kHz) | at most -30 | -38.3 | -40.8 | -39.4 | yes |
+| amplitude (mV peak differential) | at least 10 | 18.4 | 11.2 | 30.5 | yes, 1.2 mV to spare at ss_cold |
+| power (mW, VDDA, wide) | at most 1.0 at tt | 0.763 | 0.562 | 1.014 | yes (tt only) |
+| carrier_feedthrough (dBc, both symbols) | at most -20 | -43.6 | -41.5 | -42.3 | yes |
+| carrier_feedthrough_mismatch (dBc, worst of 8 samples) | at most -20 | -24.1 | | | yes |
 | biquad_stability (deg, wide / narrow) | at least 30 | 38.2 / 38.8 | 37.8 / 38.9 | 38.6 / 38.8 | yes |
-| cmfb_stability (deg, worst loop, wide / narrow) | at least 45 | 49.0 / 47.0 | 56.4 / 46.8 | 47.3 / 46.8 | yes |
-| startup (tone periods, worst node against its value at READY, wide / narrow) | at most 2 | 1.18 / 0.12 | 1.25 / 0.14 | 1.09 / 0.11 | yes |
-| powerdown_hold (mV above VDDA, ENABLE low) | at most 400 | 301 | 263 | 328 | yes |
-| iq_phase_sigma_wide (deg, 8 samples, carrier static) | at most 1.0 | 0.57 | | | yes |
-| iq_gain_sigma_wide (%, 8 samples, carrier static) | at most 1.7 | 1.59 | | | yes |
-| sideband_stretch (dBc, stretch) | at least 40 at tt | 44.6 | | | yes |
-| model_agreement (dB, model against transistors, worst of 3 samples) | at most 3 | 1.58 (0.16, 1.58, 0.98) | | | yes |
-| model_yield (%, 1,000 model draws reaching 30 dBc, stretch) | at least 99 | 99.8 | | | yes |
+| cmfb_stability (deg, worst loop, wide / narrow) | at least 45 | 49.1 / 47.0 | 57.4 / 46.8 | 47.3 / 46.8 | yes |
+| startup (tone periods, worst node against its value at READY, wide / narrow) | at most 2 | 1.14 / 0.50 | 1.23 / 0.52 | 1.05 / 0.11 | yes |
+| powerdown_hold (mV above VDDA, ENABLE low) | at most 400 | 301 | 262 | 327 | yes |
+| iq_phase_sigma_wide (deg, 8 samples, carrier static) | at most 1.0 | 0.66 | | | yes |
+| iq_gain_sigma_wide (%, 8 samples, carrier static) | at most 1.7 | 1.06 | | | yes |
+| sideband_stretch (dBc, stretch) | at least 40 at tt | 44.5 | | | yes |
+| model_agreement (dB, model against transistors, worst of 3 samples) | at most 3 | 1.83 (0.16, 1.83, 0.47) | | | yes |
+| model_yield (%, 1,000 model draws reaching 30 dBc, stretch) | at least 99 | 100.0 | | | yes |
 
 The logic's rows come from the same run. The flow times the routed logic at its own slow and fast corners, and
 each row takes the worse of the two; the split between the corners is from `signoff sim` runs of ctrl_flow on
@@ -74,28 +73,29 @@ Figures that no row holds, from the same run:
 
 | Figure | tt | ss_cold | ff_hot | Budget |
 |---|---|---|---|---|
-| f0/fm (loops, wide / narrow, extracted core) | 0.784 / 0.833 | 0.705 / 0.665 | 0.849 / 0.997 | 0.8 to 1.2 of the nominal 0.875 |
-| floor_dbc (half-integer bins, worse symbol) | -58.5 | -47.4 | -62.6 | -65 or lower |
-| sideband of the first tone period after the swap (dBc) | 45.7 | 46.9 | 48.5 | none |
-| carrier of the first tone period after the swap (dBc) | -31.8 | -32.8 | -34.6 | none |
-| mixer switch drive (mV, VDDD - V(OUT) - VT, shaper_narrow) | 463 | 489 | 328 | 200 or more |
+| f0/fm (loops, wide / narrow, extracted core) | 0.790 / 0.842 | 0.721 / 0.687 | 0.853 / 1.002 | 0.8 to 1.2 of the nominal 0.875 |
+| floor_dbc (half-integer bins, worse symbol) | -58.3 | -48.4 | -64.6 | -65 or lower |
+| sideband of the first tone period after the swap (dBc) | 46.0 | 45.5 | 49.0 | none |
+| carrier of the first tone period after the swap (dBc) | -43.3 | -41.2 | -42.0 | none |
+| mixer switch drive (mV, VDDD - V(OUT) - VT, shaper_narrow) | 465 | 498 | 328 | 200 or more |
 
-The carrier is the same in both symbols at every corner and in every mismatch draw (within 0.1 dB at the corners
-and 2.7 dB at worst over the draws), because the swap now follows the Gm stages. The eight mismatch samples read
-39.6, 44.8, 35.8, 38.7, 36.0, 38.7, 37.3 and 39.4 dBc of sideband and -17.2, -21.9, -36.6, -21.3, -32.2, -23.8,
--30.8 and -37.2 dBc of carrier (worse symbol). The static-carrier baseband runs of the same draws gave I/Q gain
-errors from -0.9 to 3.3% and phase errors from -1.07 to 0.64 deg at the Gm drains. The carrier of a draw is the
-offset of its Gm stage, and the first draw misses the -20 dBc row (see the pending list).
+The carrier reads -41.5 to -43.6 dBc at the corners. Over the eight mismatch samples it reads -37.2, -36.6, -24.1,
+-35.5, -31.4, -32.3, -29.2 and -44.3 dBc (worse symbol), and the two symbols of a draw agree within 4.5 dB, because
+the swap follows the Gm stages. The carrier of a draw is the offset of its Gm pair, which the longer pair
+(w=2.4 l=0.7) and the 4 pF coupler lowered by 3 dB against the gate swing. The mismatch draws depend on the device
+list, so the draws of this netlist are not those of the run before, in which the worst of eight read -17.2 dBc. The
+eight samples read 39.7, 43.4, 39.4, 36.1, 35.7, 35.9, 41.4 and 43.6 dBc of sideband (worse symbol).
 
-The nominal sideband is 44.6 to 46.3 dBc, down from 52.3 to 57.3 dBc on the netlist before the idle steer sinks
-were drawn (tx_wide runs of commit f3090a1), because the drawn core's routing now gives the I path's integrator nodes 6 to 14 fF more than the Q path's (1.06% of gain error in
-the wide range). The design note on the leading path after the idle steer rows has the cause and the layouts tried.
+The nominal sideband is 43.9 to 46.2 dBc, down from 52.3 to 57.3 dBc on the netlist before the idle steer sinks
+were drawn (tx_wide runs of commit f3090a1), because the drawn core's routing gives the I path's integrator nodes 6
+to 14 fF more than the Q path's (1.06% of gain error in the wide range). The design note on the leading path after
+the idle steer rows has the cause and the layouts tried.
 
 The drawn core (`signoff/shaper.toml`) passes DRC in KLayout's and Magic's decks with no error, LVS matches, and its
-area is 79,639 um2. Its layout is plotted in `doc/shaper_layout.png`. The crossings in `doc/crossings.rst` ran on
-commit cb16c9f, before this netlist, and were not run again; only the start-up at the ff_cold crossing (1.24 tone
-periods wide, 0.13 narrow) and after a supply ramp (2.34 tone periods at tt, a miss) ran on this bias (commit
-551a493).
+area is 79,639 um2. Its layout is plotted in `doc/shaper_layout.png`. The crossings in `doc/crossings.rst` ran on the
+netlist of this commit, beside the CI run; the start-up in the narrow range misses at ff_hot with high passives
+(3.01 tone periods, see the pending list). A start-up from a supply ramp reads 0.83, 0.95 and 0.73 tone periods at
+tt, ss_cold (ramp from 0.4 V) and ff_hot in the wide range (startup_ramp, commit 4a72e8d).
 
 ## Pins
 
@@ -224,14 +224,14 @@ the pending list.
 
 | Item | Target | Measured |
 |---|---|---|
-| the whole `.ci/run` on a clean clone, 8 cores (CI=true, empty HOME) | 30 min (the specification's aim) | 55.9 min wall for commit e1a4cfc, 59.7 min for commit 495c9af for commit 495c9af |
-| its CPU total (user plus sys) | | 423.0 min for e1a4cfc (user 419.9, sys 3.0), 449.5 min for 495c9af (user 446.3, sys 3.2) for 495c9af |
-| the same on two cores (estimate: CPU total over two, not measured) | 120 min | about 212 min for e1a4cfc, about 225 min for 495c9af for 495c9af |
-| one tx_wide run at tt against today's deck of commit 7984e0c, side by side | 0.6 | not measured side by side; the deck of 7984e0c took 15.5 CPU-min at tt with three to six runs beside it, and the deck of e1a4cfc 26.0 min of wall time at tt with eight runs beside it |
+| the whole `.ci/run` on a clean clone, 8 cores (CI=true, empty HOME) | 30 min (the specification's aim) | 55.0 min wall for commit 918d178, with two to three crossing runs beside it |
+| its CPU total (user plus sys) | | 356.1 min for 918d178 (user 353.7, sys 2.4) |
+| the same on two cores (estimate: CPU total over two, not measured) | 120 min | about 178 min for 918d178 |
+| one tx_wide run at tt against the deck of commit 7984e0c, side by side | 0.6 | 1.04 (1,158 against 1,111 s), and 1.16 with ripple (1,281 against 1,001 s), deck of commit cd171ee with four to six runs beside it |
 
 `.ci/run` prints its wall time and CPU total at its end. The whole-circuit transient is where the time goes: the
 seventeen whole-circuit runs (three corners, three ripple runs, eight mismatch samples and the three of
-model_agreement) take two waves of about 22 to 26 minutes with nine runs side by side on eight cores. tx_wide holds
+model_agreement) take two waves of about 26 minutes with nine runs side by side on eight cores. tx_wide holds
 the carrier static until a tone period before READY, and its second record now starts sixteen carrier periods
 after the swap instead of a tone period, which takes about 0.94 tone periods of carrier off each run. KLU was tried
 on the merged circuit and rejected: at tt it took 208,509 points against 192,132 and moved the first period after
