@@ -626,8 +626,11 @@ A start-up from a supply ramp (0 to VDD in 2 us with ENABLE low, ENABLE about 1 
 0.73 tone periods at tt, ss_cold and ff_hot in the wide range and 0.12 at tt in the narrow range (startup_ramp runs
 of commit 4a72e8d, output common mode compared instantaneously), against 2.28 at tt before the supply-up timer
 (commit 5f009fc). On the netlist of commit 918d178, with the output common mode judged by its tone-period mean, it
-reads 1.06 at tt (crossing results). At ss_cold the ramp starts from 0.4 V, because the operating point at zero
-supplies does not solve there.
+reads 1.06, 1.93 and 0.94 at tt, ss_cold and ff_hot in the wide range and 0.50 at tt in the narrow range
+(``signoff sim`` runs of startup_ramp on commit cc102da, which has the same netlist). At ss_cold VBGM settles last,
+0.07 periods inside the row: V2's common mode falls from 1.04 to 0.97 V after the release and pulls the clamped
+gates through the 4 pF coupling capacitors, four times the charge of the 1 pF coupler of commit 4a72e8d. At ss_cold
+the ramp starts from 0.4 V, because the operating point at zero supplies does not solve there.
 
 Cost
 ----

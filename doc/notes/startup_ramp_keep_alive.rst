@@ -48,3 +48,11 @@ Attempts
 The first boost switched the mirror copies with a PMOS whose gate was por itself. With a w=1 l=0.15 switch (not committed) it read 0.829, 0.955 and 0.731 tone periods at tt, ss_cold and ff_hot, and 1.14 at tt with ENABLE at 9.84 us, while the boost was fading. It was lengthened because a switch that short would leak into the lines at ff_hot once off (not measured). With w=1 l=0.5 (commit 59c634e) it read 0.887, 1.346 and 0.749. At ss_cold that switch, whose gate drive is VDDA less por, came on late in the ramp, so V2's common mode rose later and left VBGM 30 mV high at ENABLE. The inverters of commit 4a72e8d give the switch its full gate drive from the start of the ramp.
 
 The boost ends on time, not on the lines' levels. A detector on ish alone would stop it as soon as ish reached its power-down voltage, long before pbias, pcas, ncas and the common-mode loops followed, and those nodes are inside the drawn core. When the supplies fall, por can discharge only through the drain junction of its source, so it stays about a diode drop above VDDA, and a quick supply cycle gets a shorter boost. That case, other ramp times, and other ENABLE delays at ss_cold and ff_hot were not run, and the timer was measured at tt only.
+
+On the netlist of commit 918d178 (the longer Gm pair, the 4 pF coupler, the nfet halves of the mux and the
+self-cascode reference sinks added), with the output common mode judged by its tone-period mean, startup_ramp
+reads 1.06, 1.93 and 0.94 tone periods at tt, ss_cold (from 0.4 V) and ff_hot in the wide range and 0.50 at tt in
+the narrow range (``signoff sim`` runs on commit cc102da). At ss_cold VBGM is last: V2's common mode falls from
+1.04 to 0.97 V after the release and pulls the clamped gates, and with them VBGM, through the 4 pF coupling
+capacitors, which carry four times the charge of the 1 pF coupler. The row still holds there, by 0.07 periods.
+A VBGM follower that sinks as well as it sources would widen that margin; it was not built.

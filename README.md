@@ -94,8 +94,9 @@ the idle steer rows has the cause and the layouts tried.
 The drawn core (`signoff/shaper.toml`) passes DRC in KLayout's and Magic's decks with no error, LVS matches, and its
 area is 79,639 um2. Its layout is plotted in `doc/shaper_layout.png`. The crossings in `doc/crossings.rst` ran on the
 netlist of this commit, beside the CI run; the start-up in the narrow range misses at ff_hot with high passives
-(3.01 tone periods, see the pending list). A start-up from a supply ramp reads 0.83, 0.95 and 0.73 tone periods at
-tt, ss_cold (ramp from 0.4 V) and ff_hot in the wide range (startup_ramp, commit 4a72e8d).
+(3.01 tone periods, see the pending list). A start-up from a supply ramp reads 1.06, 1.93 and 0.94 tone periods at
+tt, ss_cold (ramp from 0.4 V) and ff_hot in the wide range on this netlist (startup_ramp runs of commit cc102da); at
+ss_cold VBGM settles last, 0.07 periods inside the row.
 
 ## Pins
 
