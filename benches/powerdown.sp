@@ -10,6 +10,7 @@ mudtone powerdown: mixer nodes against VDDA with enable low and the carrier runn
 .include ../spice/gm.spice
 .include ../spice/mixer.spice
 .include ../spice/summer.spice
+.include ../spice/rf_core.spice
 .include ../spice/ctrl_logic.spice
 .include ../spice/baseband.spice
 .include ../spice/mudtone_tx.spice
@@ -24,7 +25,7 @@ xdut VDDA VDDD 0 LO0 LO90 LO180 LO270 BBI BBQ DATA RANGE ENABLE IBIAS OUTP OUTN 
 cload_p OUTP 0 0.5p
 cload_n OUTN 0 0.5p
 
-.save v(VDDA) v(ENABLE) v(OUTP) v(OUTN) v(xdut.dump) v(xdut.dip) v(xdut.din) v(xdut.dqp) v(xdut.dqn)
+.save v(VDDA) v(ENABLE) v(OUTP) v(OUTN) v(xdut.xrf.dump) v(xdut.xrf.dip) v(xdut.xrf.din) v(xdut.xrf.dqp) v(xdut.xrf.dqn)
 .csparam tenable={tenable}
 
 .control
@@ -36,7 +37,7 @@ tran 100p $&tstop
 
 let worst = -1e3
 let tlate = tstop - 80/416e6
-foreach node OUTP OUTN xdut.dump xdut.dip xdut.din xdut.dqp xdut.dqn
+foreach node OUTP OUTN xdut.xrf.dump xdut.xrf.dip xdut.xrf.din xdut.xrf.dqp xdut.xrf.dqn
   let rise = v($node) - v(VDDA)
   let peak = vecmax(rise)*1e3
   meas tran level avg rise from=$&tlate to=$&tstop

@@ -1,14 +1,14 @@
 * start-up run and its judging, shared by the start-up decks
 * Included inside a .control block after the deck's own saves. It needs tenable, tbb and vdigital
 * as vectors and leaves tready, missing and worst (the latest settling time, in tone periods).
-save ENABLE READY OUTP OUTN xdut.xbaseband.vcm xdut.xbaseband.vbgm xdut.xbaseband.ish xdut.xbaseband.isq
-+ xdut.xbaseband.gmt xdut.xbaseband.gmc
+save ENABLE READY OUTP OUTN xdut.xbaseband.vcm xdut.vbgm xdut.xbaseband.ish xdut.xbaseband.isq
++ xdut.gmt xdut.gmc
 + xdut.xbaseband.xshaper.xpath_i_pbias xdut.xbaseband.xshaper.xpath_q_pbias
 + xdut.xbaseband.xshaper.xpath_i_pcas xdut.xbaseband.xshaper.xpath_q_pcas
 + xdut.xbaseband.xshaper.xpath_i_ncas xdut.xbaseband.xshaper.xpath_q_ncas
 + xdut.xbaseband.xshaper.vi1p xdut.xbaseband.xshaper.vi1n xdut.xbaseband.xshaper.vq1p xdut.xbaseband.xshaper.vq1n
-+ xdut.xbaseband.vi2p xdut.xbaseband.vi2n xdut.xbaseband.vq2p xdut.xbaseband.vq2n
-+ xdut.xbaseband.gip xdut.xbaseband.gin xdut.xbaseband.gqp xdut.xbaseband.gqn
++ xdut.vi2p xdut.vi2n xdut.vq2p xdut.vq2n
++ xdut.xrf.gip xdut.xrf.gin xdut.xrf.gqp xdut.xrf.gqn
 
 * READY rises about six tone periods after enable
 let tstop = tenable + 6.5*tbb
@@ -29,11 +29,11 @@ let ready_periods = (tready - tenable)/tbb
 echo "READY at $&ready_periods periods after enable"
 
 let vcm = v(xdut.xbaseband.vcm)
-let vbgm = v(xdut.xbaseband.vbgm)
+let vbgm = v(xdut.vbgm)
 let ish = v(xdut.xbaseband.ish)
 let isq = v(xdut.xbaseband.isq)
-let gm_tail = v(xdut.xbaseband.gmt)
-let gm_cascode = v(xdut.xbaseband.gmc)
+let gm_tail = v(xdut.gmt)
+let gm_cascode = v(xdut.gmc)
 let pbias_i = v(xdut.xbaseband.xshaper.xpath_i_pbias)
 let pbias_q = v(xdut.xbaseband.xshaper.xpath_q_pbias)
 let pcas_i = v(xdut.xbaseband.xshaper.xpath_i_pcas)
@@ -42,10 +42,10 @@ let ncas_i = v(xdut.xbaseband.xshaper.xpath_i_ncas)
 let ncas_q = v(xdut.xbaseband.xshaper.xpath_q_ncas)
 let cm_vi1 = (v(xdut.xbaseband.xshaper.vi1p) + v(xdut.xbaseband.xshaper.vi1n))/2
 let cm_vq1 = (v(xdut.xbaseband.xshaper.vq1p) + v(xdut.xbaseband.xshaper.vq1n))/2
-let cm_vi2 = (v(xdut.xbaseband.vi2p) + v(xdut.xbaseband.vi2n))/2
-let cm_vq2 = (v(xdut.xbaseband.vq2p) + v(xdut.xbaseband.vq2n))/2
-let cm_gi = (v(xdut.xbaseband.gip) + v(xdut.xbaseband.gin))/2
-let cm_gq = (v(xdut.xbaseband.gqp) + v(xdut.xbaseband.gqn))/2
+let cm_vi2 = (v(xdut.vi2p) + v(xdut.vi2n))/2
+let cm_vq2 = (v(xdut.vq2p) + v(xdut.vq2n))/2
+let cm_gi = (v(xdut.xrf.gip) + v(xdut.xrf.gin))/2
+let cm_gq = (v(xdut.xrf.gqp) + v(xdut.xrf.gqn))/2
 let cm_out = (v(OUTP) + v(OUTN))/2
 
 * each node against its own value at READY

@@ -10,6 +10,7 @@ mudtone startup: bias and common-mode nodes from enable to READY, carrier held
 .include ../spice/gm.spice
 .include ../spice/mixer.spice
 .include ../spice/summer.spice
+.include ../spice/rf_core.spice
 .include ../spice/ctrl_logic.spice
 .include ../spice/baseband.spice
 .include ../spice/mudtone_tx.spice

@@ -10,6 +10,7 @@ mudtone tx_wide: whole modulator, wide range, both symbols in one run
 .include ../spice/gm.spice
 .include ../spice/mixer.spice
 .include ../spice/summer.spice
+.include ../spice/rf_core.spice
 .include ../spice/ctrl_logic.spice
 .include ../spice/baseband.spice
 .include ../spice/mudtone_tx.spice
@@ -32,14 +33,14 @@ xdut VDDA VDDD 0 LO0 LO90 LO180 LO270 BBI BBQ DATA RANGE ENABLE IBIAS OUTP OUTN 
 cload_p OUTP 0 0.5p
 cload_n OUTN 0 0.5p
 
-.save v(OUTP) v(OUTN) v(READY) v(VDDA) i(vsense) v(DATA) v(xdut.xbaseband.sel)
+.save v(OUTP) v(OUTN) v(READY) v(VDDA) i(vsense) v(DATA) v(xdut.sel)
 .csparam tstop={tend}
 
 .control
 * two records of two tone periods, one before the swap and one settle periods after it
 * the step may grow to 1 ns only while the carrier is static
 tran 100p $&tstop 0 1n
-write tx_wide.raw v(OUTP) v(OUTN) v(READY) v(VDDA) i(vsense) v(DATA) v(xdut.xbaseband.sel)
+write tx_wide.raw v(OUTP) v(OUTN) v(READY) v(VDDA) i(vsense) v(DATA) v(xdut.sel)
 rusage totcputime
 .endc
 .end

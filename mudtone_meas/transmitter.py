@@ -145,7 +145,7 @@ def period_figures(record, data, fm, start, outputs=("v(outp)", "v(outn)")):
     )
 
 
-def symbol_records(record, fm, periods=2, ready="v(ready)", swap="v(xdut.xbaseband.sel)", data="v(data)",
+def symbol_records(record, fm, periods=2, ready="v(ready)", swap="v(xdut.sel)", data="v(data)",
                    settle=SETTLE):
     """Start time and data bit of each record: the first ends at the one swap of sel after READY,
     the second starts settle tone periods after the swap."""

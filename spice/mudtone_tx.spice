@@ -1,22 +1,18 @@
 .subckt mudtone_tx VDDA VDDD VSS LO0 LO90 LO180 LO270 BBI BBQ DATA RANGE ENABLE IBIAS OUTP OUTN READY
 
-xmixer LO0 LO90 LO180 LO270 dip din dqp dqn OUTP OUTN dump mixer
-xsummer VDDA OUTP OUTN dump en summer
+* The RF core expands before the baseband, and the shaper last inside the baseband, so that each
+* extracted core leaves every other block's mismatch draw as it was.
+xrf VDDA VDDD VSS LO0 LO90 LO180 LO270 vi2p vi2n vq2p vq2n vbgm clamp clampb gmt gmc sel selb en
++ OUTP OUTN rf_core
+xbaseband VDDA VDDD VSS BBI BBQ DATA RANGE ENABLE IBIAS READY vi2p vi2n vq2p vq2n vbgm clamp clampb
++ gmt gmc sel selb en mudtone_baseband
 
-* The baseband expands last, with the shaper last inside it, so that an extracted shaper leaves
-* every other block's mismatch draw as it was.
-xbaseband VDDA VDDD VSS BBI BBQ DATA RANGE ENABLE IBIAS READY dip din dqp dqn en mudtone_baseband
-
-* estimated wire loads
-cw_dip dip VSS 20f
-cw_din din VSS 20f
-cw_dqp dqp VSS 20f
-cw_dqn dqn VSS 20f
-cw_outp OUTP VSS 30f
-cw_outn OUTN VSS 30f
-cw_dump dump VSS 30f
-cw_lo0 LO0 VSS 40f
-cw_lo90 LO90 VSS 40f
-cw_lo180 LO180 VSS 40f
-cw_lo270 LO270 VSS 40f
+* estimated wire loads between the two cores and the bias; the nets inside each core are extracted
+cw_vi2p vi2p VSS 15f
+cw_vi2n vi2n VSS 15f
+cw_vq2p vq2p VSS 15f
+cw_vq2n vq2n VSS 15f
+cw_gmt gmt VSS 20f
+cw_gmc gmc VSS 20f
+cw_vbgm vbgm VSS 30f
 .ends mudtone_tx

@@ -5,4 +5,4 @@ FC = 256 * FM
 READY = 4.0e-6
 SWAP = READY + 2.01 / FM
 STOP = SWAP + 3.2 / FM
-SEL = "v(xdut.xbaseband.sel)"
+SEL = "v(xdut.sel)"
