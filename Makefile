@@ -5,7 +5,7 @@ CORNER ?= tt
 KIT_CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps rtl kit model gds extracted layout-plot tx plots datasheet-plots crossings record test ctrl-bench ctrl-flow signoff sim clean
+.PHONY: all deps rtl kit model gds extracted lef stub layout-plot tx plots datasheet-plots crossings record test ctrl-bench ctrl-flow signoff sim clean
 
 all: rtl kit model extracted
 
@@ -49,6 +49,19 @@ build/merged/shaper.spice: build/gds/shaper.gds layout/merge_fingers.py
 	mkdir -p build/merged
 	$(SIGNOFF) extract layout/extract.toml shaper
 	$(PYTHON) layout/merge_fingers.py build/extracted/shaper.spice $@
+
+# abstracts of the drawn cores, for placing the IP in a top level
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+lef: build/lef/shaper.lef
+
+build/lef/%.lef: build/gds/%.gds layout/lef.tcl
+	mkdir -p build/lef
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef/$*.log 2>&1
+	test -s $@
+
+# the IP's ports for a digital top level, read as a blackbox
+stub: rtl/mudtone_tx.v tests/cases/stub_top.sv
+	yosys -q -p "read_verilog -lib rtl/mudtone_tx.v; read_verilog -sv tests/cases/stub_top.sv; hierarchy -check -top stub_top; stat"
 
 layout-plot: build/gds/shaper.gds layout/plot_shaper.py
 	$(PYTHON) layout/plot_shaper.py
