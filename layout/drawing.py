@@ -169,6 +169,9 @@ def draw_row(canvas, row, x0, yd, bulk_net, sd=SD):
             length = finger["l"]
             gate_x = x + length / 2
             canvas.rect("poly", x, yd - 0.5, x + length, yd + w + 0.13)
+            if length < 0.27:
+                # a gate narrower than its contact gets a poly pad around it
+                canvas.rect("poly", gate_x - 0.135, yd - 0.535, gate_x + 0.135, yd - 0.165)
             canvas.square("licon", gate_x, yd - 0.35, 0.17)
             canvas.rect("li", gate_x - 0.165, yd - 0.535, gate_x + 0.165, yd - 0.165)
             canvas.square("mcon", gate_x, yd - 0.35, 0.17)
