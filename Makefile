@@ -5,7 +5,7 @@ CORNER ?= tt
 KIT_CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps rtl kit model gds extracted layout-plot tx plots datasheet-plots crossings record test ctrl-bench ctrl-flow signoff sim clean
+.PHONY: all deps rtl kit model gds extracted layout-plot rf-plot rf-caps tx plots datasheet-plots crossings record test ctrl-bench ctrl-flow signoff sim clean
 
 all: rtl kit model extracted
 
@@ -36,22 +36,39 @@ build/kit.spice:
 	mkdir -p build
 	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(KIT_CORNER)" > $@
 
-# drawn shaper core; its connectivity and sizes come from the schematic files
-gds: build/gds/shaper.gds
+# drawn cores; their connectivity and sizes come from the schematic files
+RF_CORE_SCHEMATICS := spice/rf_core.spice spice/coupler.spice spice/gm.spice spice/mux.spice spice/mixer.spice spice/summer.spice
 
-build/gds/shaper.gds: layout/shaper.py spice/shaper.spice spice/shaper_path.spice spice/ota_fc.spice spice/capbank.spice
+gds: build/gds/shaper.gds build/gds/rf_core.gds
+
+build/gds/shaper.gds: layout/shaper.py layout/drawing.py spice/shaper.spice spice/shaper_path.spice spice/ota_fc.spice spice/capbank.spice
 	$(PYTHON) layout/shaper.py
 
-# extracted core with its fingers merged, which every bench simulates
-extracted: build/merged/shaper.spice
+build/gds/rf_core.gds: layout/rf_core.py layout/drawing.py $(RF_CORE_SCHEMATICS)
+	$(PYTHON) layout/rf_core.py
+
+# extracted cores with their fingers merged, which the benches simulate
+extracted: build/merged/shaper.spice build/merged/rf_core.spice
 
 build/merged/shaper.spice: build/gds/shaper.gds layout/merge_fingers.py
 	mkdir -p build/merged
 	$(SIGNOFF) extract layout/extract.toml shaper
 	$(PYTHON) layout/merge_fingers.py build/extracted/shaper.spice $@
 
+build/merged/rf_core.spice: build/gds/rf_core.gds layout/merge_fingers.py
+	mkdir -p build/merged
+	$(SIGNOFF) extract layout/extract.toml rf_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/rf_core.spice $@
+
 layout-plot: build/gds/shaper.gds layout/plot_shaper.py
 	$(PYTHON) layout/plot_shaper.py
+
+rf-plot: build/gds/rf_core.gds layout/plot_shaper.py
+	$(PYTHON) layout/plot_shaper.py 1200 900 build/gds/rf_core.gds doc/rf_core_layout.png
+
+# capacitance of the carrier lines and the Gm drains in the extracted RF core, and the carrier skew
+rf-caps: build/merged/rf_core.spice
+	$(PYTHON) layout/rf_caps.py build/extracted/rf_core.spice
 
 # whole modulator at one corner, both symbols, with and without supply ripple
 tx: deps rtl extracted

@@ -36,6 +36,13 @@ ARRAY = [
      "xcoupler_i.xcp", "xcoupler_q.xcp", "xcoupler_q.xcn", "xcoupler_i.xcn"],
 ]
 
+# Tracks under the Gm pairs: gates nearest the row, then sources and the drains last, each path's
+# pair between ground shields (a name after # is another track of the same net). The drain stubs
+# all run to the last track, so that every drain crosses every track alike.
+PAIR_TRACKS = ["gip", "gin", "gqn", "gqp", "xgm_i.sp", "xgm_i.sn", "xgm_q.sn", "xgm_q.sp",
+               "VSS", "mip", "min", "VSS#1", "mqn", "mqp", "VSS#2"]
+DRAINS = ["mip", "min", "mqn", "mqp"]
+
 # geometry (um)
 TRACK_W = 0.34
 TRACK_PITCH = 0.64
@@ -66,6 +73,8 @@ class Bus:
         self.pins = []
         self.edge = 0.0
         self.reach = {}
+        self.order = []
+        self.through = []
 
     def nets(self):
         order = {}
@@ -73,7 +82,9 @@ class Bus:
             order.setdefault(net, []).append(x)
         for net in self.reach:
             order.setdefault(net, []).append(self.reach[net])
-        return sorted(order, key=lambda net: sum(order[net]) / len(order[net]))
+        ranked = sorted(order, key=lambda net: sum(order[net]) / len(order[net]))
+        listed = [net for net in self.order if net.split("#")[0] in order]
+        return listed + [net for net in ranked if net not in self.order]
 
     def depth(self):
         return 0.5 + (len(self.nets()) - 1) * TRACK_PITCH + TRACK_W / 2 + 0.4
@@ -81,18 +92,26 @@ class Bus:
     def track_y(self, net):
         return self.edge - self.side * (0.5 + self.nets().index(net) * TRACK_PITCH)
 
+    def track_ys(self, net):
+        return [self.track_y(name) for name in self.nets() if name.split("#")[0] == net]
+
     def draw(self, canvas, risers):
         for net in self.nets():
             y = self.track_y(net)
-            xs = [x for x, name, _, _ in self.pins if name == net]
-            xs += [value for value in (risers.get(net), self.reach.get(net)) if value is not None]
+            base = net.split("#")[0]
+            xs = [x for x, name, _, _ in self.pins if name == base or base != net]
+            xs += [value for value in (risers.get(base), self.reach.get(base)) if value is not None]
             low, high = min(xs), max(xs)
             middle = (low + high) / 2
             canvas.rect("met3", min(low - 0.3, middle - 0.5), y - TRACK_W / 2,
                         max(high + 0.3, middle + 0.5), y + TRACK_W / 2)
+        far = self.track_y(self.nets()[-1])
         for x, net, start, layer in self.pins:
             y = self.track_y(net)
             stub(canvas, x, start, y, layer)
+            if net in self.through:
+                canvas.rect("met2", x - 0.13, y, x + 0.13, far)
+                canvas.rect("met2", x - 0.14, far - 0.185, x + 0.14, far + 0.185)
 
 
 def stub(canvas, x, start, y, layer):
@@ -306,13 +325,47 @@ def draw_groups(canvas, groups, x0, yd):
     return gates, others, x - GROUP_GAP, top
 
 
+def place_risers(buses, ports, field, low_x, high_x):
+    """A riser for every port and every net on more than one bus. Nets of the capacitor buses
+    rise in the field right of the array, where no plate metal lies; the others rise over the
+    rows near the middle of their pins, right of low_x (the carrier lines)."""
+    presence = {}
+    for number, bus in enumerate(buses):
+        for net in bus.nets():
+            presence.setdefault(net.split("#")[0], []).append(number)
+    cap_nets = sorted(set(buses[0].nets()) | set(buses[1].nets()))
+    risers = {net: field + index * RISER_PITCH for index, net in enumerate(cap_nets)}
+
+    def span(net):
+        ys = [y for bus in buses for y in bus.track_ys(net)]
+        return min(ys), max(ys)
+
+    taken = [(x,) + span(net) for net, x in risers.items()]
+    for net in sorted(presence, key=lambda name: (name not in ports, name)):
+        if net in risers or len(presence[net]) < 2 and net not in ports:
+            continue
+        low, high = span(net)
+        xs = sorted(x for number in presence[net] for x, name, _, _ in buses[number].pins if name == net)
+        centre = round((xs[len(xs) // 2] if xs else high_x) / RISER_PITCH) * RISER_PITCH
+        step = 0
+        while True:
+            x = centre + (step + 1) // 2 * RISER_PITCH * (1 if step % 2 else -1)
+            clash = any(abs(x - other) < RISER_PITCH - 1e-6 and not (high + 0.6 < lo or low - 0.6 > hi)
+                        for other, lo, hi in taken)
+            if not clash and low_x < x < high_x:
+                break
+            step += 1
+        taken.append((x, low, high))
+        risers[net] = x
+    return risers
+
+
 def main():
     subckts = read_subckts(SCHEMATICS)
     ports = subckts[TOP]["ports"]
     devices = flatten(subckts, TOP, ports, "", {})
     core = Core(devices)
     canvas = Canvas(TOP)
-    buses = []
 
     # coupling capacitors
     upper_pins, lower_pins, array_right = draw_array(canvas, devices, 0.0, 0.0)
@@ -323,82 +376,74 @@ def main():
     cap_bottom.pins = lower_pins
     size = devices[ARRAY[0][0]]["w"]
     cap_bottom.edge = -2 * size - UNIT_GAP - 1.9
-    buses += [cap_top, cap_bottom]
+    buses = [cap_top, cap_bottom]
     cursor = cap_bottom.edge - cap_bottom.depth()
     rights = [array_right]
 
-    # device tiers, each over its own bus
-    tiers = [core.gm_pairs(), core.gm_tails(), "resistors", core.coupler_and_summer()]
-    nwell_bottom = None
-    for tier in tiers:
-        scratch = Canvas()
-        if tier == "resistors":
-            groups = core.mux_nmos()
-            _, _, _, height = draw_groups(scratch, groups, 0.0, 0.0)
+    # Gm pairs, then the tails with the degeneration resistors, each over its own bus
+    for tier in ("pairs", "tails"):
+        groups = core.gm_pairs() if tier == "pairs" else core.gm_tails()
+        _, _, _, height = draw_groups(Canvas(), groups, 0.0, 0.0)
+        if tier == "tails":
             height = max(height, 2 * RES_HEAD + 4.2)
-            yd = cursor - 0.6 - height
-            pins = []
-            order = ("xgm_i.xrp", "xgm_q.xrp", "xgm_q.xrn", "xgm_i.xrn")
-            x = 0.5
-            for name in order:
+        yd = cursor - 0.6 - height
+        gates, others, right, _ = draw_groups(canvas, groups, 0.5, yd)
+        pins = gates + others
+        if tier == "tails":
+            x = right + GROUP_GAP
+            for name in ("xgm_i.xrp", "xgm_q.xrp", "xgm_q.xrn", "xgm_i.xrn"):
                 found, right, _ = draw_resistor(canvas, x + RES_W / 2, yd, devices[name]["nets"][:2])
                 pins += found
                 x = right + GROUP_GAP
-            gates, others, right, _ = draw_groups(canvas, groups, x, yd)
-            pins += gates + others
-        else:
-            _, _, _, height = draw_groups(scratch, tier, 0.0, 0.0)
-            yd = cursor - 0.6 - height
-            gates, others, right, _ = draw_groups(canvas, tier, 0.5, yd)
-            pins = gates + others
-            if any(kind == "p" for kind, _, _, _ in tier):
-                nwell_bottom = yd - 0.6
         rights.append(right)
         bus = Bus(1)
         bus.pins = pins
         bus.edge = yd - 0.9
+        if tier == "pairs":
+            bus.order = PAIR_TRACKS
+            bus.through = DRAINS
         buses.append(bus)
         cursor = bus.edge - bus.depth()
 
-    # mixer in its deep nwell, multiplexer wells to its right, all pins above the gates upward
+    # Last tier, from the left: the mixer in its deep nwell and the multiplexer wells, whose pins
+    # above the gates go up, then the multiplexer nmos, the coupler wells and the summer.
     scratch = Canvas()
     mixer_row = core.mixer()
     _, right, top = draw_row(scratch, mixer_row, 0.0, 0.0, "dump")
     mixer_x = RING_OUT + RING_IN + RING_MARGIN + 2.0
     inner_rel = (mixer_x - RING_MARGIN, -0.535 - RING_MARGIN, mixer_x + right + RING_MARGIN, top + RING_MARGIN)
-    ring_top_rel = inner_rel[3] + RING_IN + RING_OUT
+    ring_top = inner_rel[3] + RING_IN + RING_OUT
     mux_x = inner_rel[2] + RING_IN + DNW_SPACE
-    _, _, _, mux_top = draw_groups(scratch, core.mux_pmos(), mux_x, 0.0)
-
-    upper = Bus(-1)
     pins, _, _ = draw_row(scratch, mixer_row, mixer_x, 0.0, "dump")
-    mux_gates, mux_others, _, _ = draw_groups(scratch, core.mux_pmos(), mux_x, 0.0)
+    _, mux_others, mux_right, mux_top = draw_groups(scratch, core.mux_pmos(), mux_x, 0.0)
+    rest = core.mux_nmos() + core.coupler_and_summer()
+    _, _, _, rest_top = draw_groups(scratch, rest, mux_right + GROUP_GAP, 0.0)
+    upper = Bus(-1)
     upper.pins = split(pins, 0.0)[1] + mux_others + [(0.0, "VDDA", 0.0, "met2")]
     upper.edge = cursor - upper.depth()
-    yd = upper.edge - 0.4 - max(ring_top_rel, mux_top)
-    # keep the deep nwell clear of the wells in the tier above
-    dnw_top = yd + inner_rel[3] + RING_IN
-    if nwell_bottom - dnw_top < DNW_SPACE:
-        yd -= DNW_SPACE - (nwell_bottom - dnw_top)
-    pins, mixer_right, _ = draw_row(canvas, mixer_row, mixer_x, yd, "dump")
+    yd = upper.edge - 0.4 - max(ring_top, mux_top, rest_top)
+
+    pins, _, _ = draw_row(canvas, mixer_row, mixer_x, yd, "dump")
     gates, others = split(pins, yd)
     inner = (inner_rel[0], yd + inner_rel[1], inner_rel[2], yd + inner_rel[3])
     deep, outer, ring_pin = draw_ring(canvas, inner)
     mux_gates, mux_others, mux_right, _ = draw_groups(canvas, core.mux_pmos(), mux_x, yd)
     upper.pins = others + mux_others + [ring_pin]
-    buses.append(upper)
-    rights.append(mux_right)
+    rest_gates, rest_others, right, _ = draw_groups(canvas, rest, mux_right + GROUP_GAP, yd)
+    near = Bus(1)
+    near.pins = rest_gates + rest_others
+    near.edge = yd - 0.9
+    rights.append(right)
 
     # Carrier lines: the four tracks have the same length and a VSS shield on each side, and
-    # every gate stub runs down to the last track, so that each line is crossed by the same
+    # every gate stub runs down to the last shield, so that each line is crossed by the same
     # twelve stubs of the other phases.
     lo_edge = outer[1] - 0.5
     levels = {}
     for index, net in enumerate(["VSS"] + [name for line in CARRIERS for name in (line, "VSS")]):
         levels.setdefault(net, []).append(lo_edge - 0.5 - index * TRACK_PITCH)
-    last = min(levels["VSS"]) + TRACK_PITCH
-    gate_xs = [x for x, _, _, _ in gates]
-    lo_left, lo_right = 0.0, max(gate_xs) + 0.5
+    last = min(levels["VSS"])
+    lo_left, lo_right = 0.0, max(x for x, _, _, _ in gates) + 0.5
     strap_x = lo_left + 1.0
     for net, ys in levels.items():
         for y in ys:
@@ -419,24 +464,17 @@ def main():
     # multiplexer gates on the last bus, which also ties the shields
     bottom = Bus(1)
     bottom.pins = mux_gates
-    bottom.edge = min(levels["VSS"]) - TRACK_W / 2 - 0.4
+    bottom.edge = min(min(levels["VSS"]) - TRACK_W / 2, near.edge - near.depth()) - 0.4
     bottom.reach["VSS"] = strap_x
-    buses.append(bottom)
+    buses += [upper, near, bottom]
     canvas.rect("met4", strap_x - 0.2, bottom.track_y("VSS") - 0.2, strap_x + 0.2, max(levels["VSS"]) + 0.2)
     canvas.square("via3", strap_x, bottom.track_y("VSS"), 0.2)
 
-    # risers right of everything for every port and every net on more than one bus
-    presence = {}
-    for number, bus in enumerate(buses):
-        for net in bus.nets():
-            presence.setdefault(net, set()).add(number)
-    field = max(rights) + 2.0
-    shared = sorted(net for net in presence if len(presence[net]) > 1 or net in ports)
-    risers = {net: field + index * RISER_PITCH for index, net in enumerate(shared)}
+    risers = place_risers(buses, ports, array_right + 1.5, lo_right + 1.0, max(rights) - 0.5)
     for bus in buses:
         bus.draw(canvas, risers)
     for net, x in risers.items():
-        ys = [bus.track_y(net) for bus in buses if net in bus.nets()]
+        ys = [y for bus in buses for y in bus.track_ys(net)]
         low, high = min(ys), max(ys)
         canvas.rect("met4", x - RISER_W / 2, min(low - 0.2, high - 0.6), x + RISER_W / 2, high + 0.2)
         for y in ys:

@@ -1,0 +1,78 @@
+"""Wiring capacitance of the carrier lines and the Gm drains in the extracted RF core, and the
+carrier skew that the spread between the lines gives with the carrier source resistance.
+
+Usage: python3 layout/rf_caps.py EXTRACTED
+"""
+
+import pathlib
+import re
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CARRIERS = ["LO0", "LO90", "LO180", "LO270"]
+DRAINS = ["mip", "min", "mqp", "mqn"]
+MIXER_INPUTS = ["dip", "din", "dqp", "dqn"]
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
+
+
+def value(text):
+    found = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    number = float(found[1])
+    return number * UNITS.get(found[2][:1].lower(), 1.0)
+
+
+def capacitances(path):
+    """Capacitance of every net to all others, and between every pair, in F."""
+    total = {}
+    pairs = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) < 4 or not words[0].lower().startswith("c"):
+            continue
+        first, second, farad = words[1], words[2], value(words[3])
+        for net in (first, second):
+            total[net] = total.get(net, 0.0) + farad
+        key = tuple(sorted((first, second)))
+        pairs[key] = pairs.get(key, 0.0) + farad
+    return total, pairs
+
+
+def source_resistance():
+    """The carrier's series resistance in the pin testbench (rlo0)."""
+    for line in (ROOT / "benches/pins.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == "rlo0":
+            return value(words[3])
+    raise ValueError("benches/pins.spice has no rlo0")
+
+
+def main(argv):
+    if len(argv) != 1:
+        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        return 2
+    total, pairs = capacitances(argv[0])
+    resistance = source_resistance()
+
+    print(f"{'net':8} {'total (fF)':>11} {'to other carriers (fF)':>23}")
+    for net in CARRIERS:
+        others = sum(pairs.get(tuple(sorted((net, other))), 0.0) for other in CARRIERS if other != net)
+        print(f"{net:8} {total.get(net, 0.0) * 1e15:11.2f} {others * 1e15:23.2f}")
+    loads = [total.get(net, 0.0) for net in CARRIERS]
+    spread = max(loads) - min(loads)
+    # Elmore delay R C of each line, so the skew between two lines is R times their difference
+    print(f"carrier spread {spread * 1e15:.2f} fF, skew {resistance * spread * 1e12:.3f} ps "
+          f"with {resistance:.0f} ohm ({resistance * spread * 1e12 * 0.15:.3f} deg at 416 MHz)")
+    print()
+    for nets, name in ((DRAINS, "Gm drains"), (MIXER_INPUTS, "mixer inputs")):
+        print(f"{'net':8} {'total (fF)':>11}")
+        for net in nets:
+            print(f"{net:8} {total.get(net, 0.0) * 1e15:11.2f}")
+        i_side = total.get(nets[0], 0.0) + total.get(nets[1], 0.0)
+        q_side = total.get(nets[2], 0.0) + total.get(nets[3], 0.0)
+        print(f"{name}, I pair minus Q pair {(i_side - q_side) * 1e15:.2f} fF")
+        print()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
