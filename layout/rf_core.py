@@ -46,6 +46,8 @@ DRAINS = ["mip", "min", "mqn", "mqp"]
 # geometry (um)
 TRACK_W = 0.34
 TRACK_PITCH = 0.64
+M1_W = 0.26
+M1_PITCH = 0.42
 RISER_W = 0.4
 RISER_PITCH = 0.8
 GROUP_GAP = 1.5
@@ -65,11 +67,15 @@ RES_HEAD = 2.08
 
 
 class Bus:
-    """Horizontal met3 tracks, one a net, fed by vertical stubs from one side. With side 1 the
-    tracks lie below the edge and the pins above; with side -1 the other way round."""
+    """Horizontal tracks, one a net, fed by vertical stubs from one side. With side 1 the tracks
+    lie below the edge and the pins above; with side -1 the other way round. A bus in the field
+    has its risers right of the capacitor array."""
 
-    def __init__(self, side):
+    def __init__(self, side, metal="met3", field=False):
         self.side = side
+        self.metal = metal
+        self.field = field
+        self.width, self.pitch = (TRACK_W, TRACK_PITCH) if metal == "met3" else (M1_W, M1_PITCH)
         self.pins = []
         self.edge = 0.0
         self.reach = {}
@@ -87,10 +93,10 @@ class Bus:
         return listed + [net for net in ranked if net not in self.order]
 
     def depth(self):
-        return 0.5 + (len(self.nets()) - 1) * TRACK_PITCH + TRACK_W / 2 + 0.4
+        return 0.5 + (len(self.nets()) - 1) * self.pitch + self.width / 2 + 0.4
 
     def track_y(self, net):
-        return self.edge - self.side * (0.5 + self.nets().index(net) * TRACK_PITCH)
+        return self.edge - self.side * (0.5 + self.nets().index(net) * self.pitch)
 
     def track_ys(self, net):
         return [self.track_y(name) for name in self.nets() if name.split("#")[0] == net]
@@ -103,19 +109,23 @@ class Bus:
             xs += [value for value in (risers.get(base), self.reach.get(base)) if value is not None]
             low, high = min(xs), max(xs)
             middle = (low + high) / 2
-            canvas.rect("met3", min(low - 0.3, middle - 0.5), y - TRACK_W / 2,
-                        max(high + 0.3, middle + 0.5), y + TRACK_W / 2)
+            canvas.rect(self.metal, min(low - 0.3, middle - 0.5), y - self.width / 2,
+                        max(high + 0.3, middle + 0.5), y + self.width / 2)
         far = self.track_y(self.nets()[-1])
         for x, net, start, layer in self.pins:
             y = self.track_y(net)
-            stub(canvas, x, start, y, layer)
+            stub(canvas, x, start, y, layer, self.metal)
             if net in self.through:
                 canvas.rect("met2", x - 0.13, y, x + 0.13, far)
                 canvas.rect("met2", x - 0.14, far - 0.185, x + 0.14, far + 0.185)
 
 
-def stub(canvas, x, start, y, layer):
-    if layer == "met2":
+def stub(canvas, x, start, y, layer, metal):
+    if metal == "met1":
+        canvas.rect("met2", x - 0.13, start, x + 0.13, y)
+        canvas.rect("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        canvas.square("via1", x, y, 0.15)
+    elif layer == "met2":
         canvas.rect("met2", x - 0.13, start, x + 0.13, y)
         canvas.rect("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
         canvas.square("via2", x, y, 0.2)
@@ -326,14 +336,15 @@ def draw_groups(canvas, groups, x0, yd):
 
 
 def place_risers(buses, ports, field, low_x, high_x):
-    """A riser for every port and every net on more than one bus. Nets of the capacitor buses
-    rise in the field right of the array, where no plate metal lies; the others rise over the
-    rows near the middle of their pins, right of low_x (the carrier lines)."""
+    """A riser for every port and every net on more than one bus. Nets of the buses at the
+    capacitor array rise in the field right of it, where no plate metal lies; the others rise
+    over the rows near the middle of their pins, right of low_x (the carrier lines)."""
     presence = {}
     for number, bus in enumerate(buses):
         for net in bus.nets():
             presence.setdefault(net.split("#")[0], []).append(number)
-    cap_nets = sorted(set(buses[0].nets()) | set(buses[1].nets()))
+    cap_nets = sorted({net.split("#")[0] for bus in buses if bus.field for net in bus.nets()})
+    cap_nets = [net for net in cap_nets if len(presence[net]) > 1 or net in ports]
     risers = {net: field + index * RISER_PITCH for index, net in enumerate(cap_nets)}
 
     def span(net):
@@ -369,44 +380,44 @@ def main():
 
     # coupling capacitors
     upper_pins, lower_pins, array_right = draw_array(canvas, devices, 0.0, 0.0)
-    cap_top = Bus(-1)
+    cap_top = Bus(-1, field=True)
     cap_top.pins = upper_pins
     cap_top.edge = 1.9
-    cap_bottom = Bus(1)
+    cap_bottom = Bus(1, field=True)
     cap_bottom.pins = lower_pins
     size = devices[ARRAY[0][0]]["w"]
     cap_bottom.edge = -2 * size - UNIT_GAP - 1.9
     buses = [cap_top, cap_bottom]
-    cursor = cap_bottom.edge - cap_bottom.depth()
     rights = [array_right]
 
-    # Gm pairs, then the tails with the degeneration resistors, each over its own bus
-    for tier in ("pairs", "tails"):
-        groups = core.gm_pairs() if tier == "pairs" else core.gm_tails()
-        _, _, _, height = draw_groups(Canvas(), groups, 0.0, 0.0)
-        if tier == "tails":
-            height = max(height, 2 * RES_HEAD + 4.2)
-        yd = cursor - 0.6 - height
-        gates, others, right, _ = draw_groups(canvas, groups, 0.5, yd)
-        pins = gates + others
-        if tier == "tails":
-            x = right + GROUP_GAP
-            for name in ("xgm_i.xrp", "xgm_q.xrp", "xgm_q.xrn", "xgm_i.xrn"):
-                found, right, _ = draw_resistor(canvas, x + RES_W / 2, yd, devices[name]["nets"][:2])
-                pins += found
-                x = right + GROUP_GAP
-        rights.append(right)
-        bus = Bus(1)
-        bus.pins = pins
-        bus.edge = yd - 0.9
-        if tier == "pairs":
-            bus.order = PAIR_TRACKS
-            bus.through = DRAINS
-        buses.append(bus)
-        cursor = bus.edge - bus.depth()
+    # The Gm tails carry bias only, so they lie under the array, routed on met1 below the plates.
+    groups = core.gm_tails()
+    _, _, _, height = draw_groups(Canvas(), groups, 0.0, 0.0)
+    yd = -size - UNIT_GAP / 2 - height / 2
+    gates, others, right, _ = draw_groups(canvas, groups, 0.5, yd)
+    tails = Bus(1, "met1", field=True)
+    tails.pins = gates + others
+    tails.edge = yd - 0.9
+    buses.append(tails)
+
+    # Gm pairs
+    cursor = cap_bottom.edge - cap_bottom.depth()
+    groups = core.gm_pairs()
+    _, _, _, height = draw_groups(Canvas(), groups, 0.0, 0.0)
+    yd = cursor - 0.6 - height
+    gates, others, right, _ = draw_groups(canvas, groups, 0.5, yd)
+    rights.append(right)
+    pairs = Bus(1)
+    pairs.pins = gates + others
+    pairs.edge = yd - 0.9
+    pairs.order = PAIR_TRACKS
+    pairs.through = DRAINS
+    buses.append(pairs)
+    cursor = pairs.edge - pairs.depth()
 
     # Last tier, from the left: the mixer in its deep nwell and the multiplexer wells, whose pins
-    # above the gates go up, then the multiplexer nmos, the coupler wells and the summer.
+    # above the gates go up, then the multiplexer nmos, the coupler wells, the summer and the
+    # degeneration resistors.
     scratch = Canvas()
     mixer_row = core.mixer()
     _, right, top = draw_row(scratch, mixer_row, 0.0, 0.0, "dump")
@@ -418,6 +429,7 @@ def main():
     _, mux_others, mux_right, mux_top = draw_groups(scratch, core.mux_pmos(), mux_x, 0.0)
     rest = core.mux_nmos() + core.coupler_and_summer()
     _, _, _, rest_top = draw_groups(scratch, rest, mux_right + GROUP_GAP, 0.0)
+    rest_top = max(rest_top, 2 * RES_HEAD + 4.2)
     upper = Bus(-1)
     upper.pins = split(pins, 0.0)[1] + mux_others + [(0.0, "VDDA", 0.0, "met2")]
     upper.edge = cursor - upper.depth()
@@ -432,6 +444,11 @@ def main():
     rest_gates, rest_others, right, _ = draw_groups(canvas, rest, mux_right + GROUP_GAP, yd)
     near = Bus(1)
     near.pins = rest_gates + rest_others
+    x = right + GROUP_GAP
+    for name in ("xgm_i.xrp", "xgm_q.xrp", "xgm_q.xrn", "xgm_i.xrn"):
+        found, right, _ = draw_resistor(canvas, x + RES_W / 2, yd, devices[name]["nets"][:2])
+        near.pins += found
+        x = right + GROUP_GAP
     near.edge = yd - 0.9
     rights.append(right)
 
@@ -470,15 +487,23 @@ def main():
     canvas.rect("met4", strap_x - 0.2, bottom.track_y("VSS") - 0.2, strap_x + 0.2, max(levels["VSS"]) + 0.2)
     canvas.square("via3", strap_x, bottom.track_y("VSS"), 0.2)
 
-    risers = place_risers(buses, ports, array_right + 1.5, lo_right + 1.0, max(rights) - 0.5)
+    # the field keeps its met3 pads 1.34 from the array's capm
+    risers = place_risers(buses, ports, array_right + 2.0, lo_right + 1.0, max(rights) - 0.5)
     for bus in buses:
         bus.draw(canvas, risers)
     for net, x in risers.items():
-        ys = [y for bus in buses for y in bus.track_ys(net)]
-        low, high = min(ys), max(ys)
+        ys = [(y, bus.metal) for bus in buses for y in bus.track_ys(net)]
+        low, high = min(y for y, _ in ys), max(y for y, _ in ys)
         canvas.rect("met4", x - RISER_W / 2, min(low - 0.2, high - 0.6), x + RISER_W / 2, high + 0.2)
-        for y in ys:
-            canvas.rect("met3", x - 0.3, y - TRACK_W / 2, x + 0.3, y + TRACK_W / 2)
+        for y, metal in ys:
+            if metal == "met1":
+                # upright met3 pad, because the met1 pitch leaves no room for wide ones
+                canvas.square("via1", x, y, 0.15)
+                canvas.rect("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+                canvas.square("via2", x, y, 0.2)
+                canvas.rect("met3", x - 0.18, y - 0.36, x + 0.18, y + 0.36)
+            else:
+                canvas.rect("met3", x - 0.3, y - TRACK_W / 2, x + 0.3, y + TRACK_W / 2)
             canvas.square("via3", x, y, 0.2)
         if net in ports:
             canvas.rect("met4_pin", x - RISER_W / 2, high - 0.2, x + RISER_W / 2, high + 0.2)

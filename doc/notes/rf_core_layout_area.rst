@@ -19,6 +19,9 @@ The plan gives the whole transmitter 0.1 mm2, and the shaper core takes 79,639 u
    * - the same with the VSS tracks between the Gm drains (commit 121db1e)
      - 216.4 x 143.4
      - 31,028
+   * - the Gm tails under the capacitor array, routed on met1
+     - 216.4 x 125.3
+     - 27,105
 
 Cause
 -----
@@ -28,9 +31,15 @@ The coupling capacitor array alone (16 units of 22.2 um with a narrow dummy at e
 sets the width. Every tier routes on one met3 track a net in a bus below or above it, and the buses take about
 half of the height under the array.
 
-Not fixed
----------
+Partly fixed
+------------
 
-The core is left at 31,028 um2, which puts the transmitter near 0.111 mm2. Drawing the Gm tails and the pair row
-under the capacitor array, with their routing on met1 and met2, would save most of the tier heights, but it was
-not tried.
+The Gm tails carry bias only, so their row and its met1 bus were moved under the capacitor array, and the
+degeneration resistors joined the last tier. Their nets rise in the field right of the array, whose met3 pads
+keep 1.34 um from the capm (capm.11 in Magic). The first try put the field 1.5 um from the array and stacked the
+met1 vias under met3 pads as wide as a met3 track, which failed capm.2b_a, capm.11, m3.2 and m3.6. The field
+now starts 2.0 um from the array, and the stacks use upright met3 pads of 0.36 x 0.72 um.
+
+The core is left at 27,105 um2, which puts the transmitter near 0.107 mm2. The Gm pair row and the multiplexer
+carry signals, so they were not put under the plates (the bottom plates carry the shaper outputs). The last tier
+(mixer, multiplexer and the small devices, with three buses) is about 50 um high and is the next place to save.
