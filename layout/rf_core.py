@@ -1,4 +1,4 @@
-from drawing import ROOT, Canvas, Row, draw_row, finger_list, flatten, interleave, read_subckts
+from drawing import ROOT, SD, Canvas, Row, draw_row, finger_list, flatten, interleave, read_subckts
 
 SCHEMATICS = ["spice/rf_core.spice", "spice/coupler.spice", "spice/gm.spice", "spice/mux.spice",
               "spice/mixer.spice", "spice/summer.spice"]
@@ -326,7 +326,7 @@ def draw_groups(canvas, groups, x0, yd):
     gates, others = [], []
     x, top = x0, yd
     for kind, fingers, bulk, sd in groups:
-        pins, right, row_top = draw_row(canvas, Row(kind, fingers), x, yd, bulk, sd or 0.55)
+        pins, right, row_top = draw_row(canvas, Row(kind, fingers), x, yd, bulk, sd or SD)
         found = split(pins, yd)
         gates += found[0]
         others += found[1]
@@ -438,7 +438,7 @@ def main():
     pins, _, _ = draw_row(canvas, mixer_row, mixer_x, yd, "dump")
     gates, others = split(pins, yd)
     inner = (inner_rel[0], yd + inner_rel[1], inner_rel[2], yd + inner_rel[3])
-    deep, outer, ring_pin = draw_ring(canvas, inner)
+    _, outer, ring_pin = draw_ring(canvas, inner)
     mux_gates, mux_others, mux_right, _ = draw_groups(canvas, core.mux_pmos(), mux_x, yd)
     upper.pins = others + mux_others + [ring_pin]
     rest_gates, rest_others, right, _ = draw_groups(canvas, rest, mux_right + GROUP_GAP, yd)

@@ -19,7 +19,7 @@ The plan gives the whole transmitter 0.1 mm2, and the shaper core takes 79,639 u
    * - the same with the VSS tracks between the Gm drains (commit 121db1e)
      - 216.4 x 143.4
      - 31,028
-   * - the Gm tails under the capacitor array, routed on met1
+   * - the Gm tails under the capacitor array, routed on met1 (commit b16020f)
      - 216.4 x 125.3
      - 27,105
 

@@ -33,7 +33,7 @@ changed twice.
      - 135.5
      - 128.6
      - 11.3
-   * - the same, with the Gm tails under the capacitor array
+   * - the same, with the Gm tails under the capacitor array (commit b16020f)
      - 138.4
      - 133.4
      - 133.1
@@ -54,6 +54,6 @@ Fix
 The gates take the tracks nearest the row, the sources the next ones, and each path's drain pair lies between
 VSS tracks. Every drain stub runs on to the last track, so that each drain crosses every track of the bus. The
 coupling between the I and Q drains fell to 2.9 fF (mip to mqp) and 4.4 fF (min to mqn) at commit 121db1e.
-The remaining 11 to 12 fF comes mostly from the drain tracks of the I path being longer on their way to the risers (22.4 fF from mip
-to min against 17.1 fF from mqp to mqn). No bench has run on the extracted RF core yet, so the effect on the
-sideband is not measured.
+The remaining 11 to 12 fF comes mostly from the drain tracks of the I path being longer on their way to the
+risers (22.4 fF from mip to min against 17.1 fF from mqp to mqn). No bench has run on the extracted RF core yet,
+so the effect on the sideband is not measured.
