@@ -70,6 +70,10 @@ def main(argv):
         i_side = total.get(nets[0], 0.0) + total.get(nets[1], 0.0)
         q_side = total.get(nets[2], 0.0) + total.get(nets[3], 0.0)
         print(f"{name}, I pair minus Q pair {(i_side - q_side) * 1e15:.2f} fF")
+        ip, in_, qp, qn = (nets[0], nets[1]) + ((nets[2], nets[3]) if nets[2].endswith("p") else (nets[3], nets[2]))
+        cross = sum(pairs.get(tuple(sorted(pair)), 0.0) * sign
+                    for pair, sign in (((ip, qp), 1), ((in_, qn), 1), ((ip, qn), -1), ((in_, qp), -1)))
+        print(f"{name}, differential coupling between the paths {cross * 1e15:.2f} fF")
         print()
     return 0
 

@@ -38,10 +38,15 @@ ARRAY = [
 
 # Tracks under the Gm pairs: gates nearest the row, then sources and the drains last, each path's
 # pair between ground shields (a name after # is another track of the same net). The drain stubs
-# all run to the last track, so that every drain crosses every track alike.
+# all run to the last drain track, so that every drain crosses every track alike.
 PAIR_TRACKS = ["gip", "gin", "gqn", "gqp", "xgm_i.sp", "xgm_i.sn", "xgm_q.sn", "xgm_q.sp",
                "VSS", "mip", "min", "VSS#1", "mqn", "mqp", "VSS#2"]
 DRAINS = ["mip", "min", "mqn", "mqp"]
+
+# Tracks over the last tier, nearest first: each path's mixer inputs and Gm drains between
+# ground tracks. Their stubs run on to the last track of their kind, so that every mixer input
+# crosses the same tracks, and so does every drain.
+UPPER_TRACKS = ["dip", "din", "VSS", "dqn", "dqp", "VSS#1", "mip", "min", "VSS#2", "mqn", "mqp", "VSS#3"]
 
 # geometry (um)
 TRACK_W = 0.34
@@ -111,13 +116,14 @@ class Bus:
             middle = (low + high) / 2
             canvas.rect(self.metal, min(low - 0.3, middle - 0.5), y - self.width / 2,
                         max(high + 0.3, middle + 0.5), y + self.width / 2)
-        far = self.track_y(self.nets()[-1])
         for x, net, start, layer in self.pins:
             y = self.track_y(net)
             stub(canvas, x, start, y, layer, self.metal)
-            if net in self.through:
-                canvas.rect("met2", x - 0.13, y, x + 0.13, far)
-                canvas.rect("met2", x - 0.14, far - 0.185, x + 0.14, far + 0.185)
+            for group in self.through:
+                if net in group:
+                    far = max((self.track_y(name) for name in group), key=lambda level: abs(level - self.edge))
+                    canvas.rect("met2", x - 0.13, y, x + 0.13, far)
+                    canvas.rect("met2", x - 0.14, far - 0.185, x + 0.14, far + 0.185)
 
 
 def stub(canvas, x, start, y, layer, metal):
@@ -411,13 +417,14 @@ def main():
     pairs.pins = gates + others
     pairs.edge = yd - 0.9
     pairs.order = PAIR_TRACKS
-    pairs.through = DRAINS
+    pairs.through = [DRAINS]
     buses.append(pairs)
     cursor = pairs.edge - pairs.depth()
 
-    # Last tier, from the left: the mixer in its deep nwell and the multiplexer wells, whose pins
-    # above the gates go up, then the multiplexer nmos, the coupler wells, the summer and the
-    # degeneration resistors.
+    # Last tier, from the left: the mixer in its deep nwell, the multiplexer wells, the multiplexer
+    # nmos, the coupler wells, the summer and the degeneration resistors. The mixer gates go down to
+    # the carrier lines and the gates right of the multiplexer wells to a bus below; every other
+    # pin goes up.
     scratch = Canvas()
     mixer_row = core.mixer()
     _, right, top = draw_row(scratch, mixer_row, 0.0, 0.0, "dump")
@@ -426,12 +433,16 @@ def main():
     ring_top = inner_rel[3] + RING_IN + RING_OUT
     mux_x = inner_rel[2] + RING_IN + DNW_SPACE
     pins, _, _ = draw_row(scratch, mixer_row, mixer_x, 0.0, "dump")
-    _, mux_others, mux_right, mux_top = draw_groups(scratch, core.mux_pmos(), mux_x, 0.0)
+    mux_gates, mux_others, mux_right, mux_top = draw_groups(scratch, core.mux_pmos(), mux_x, 0.0)
     rest = core.mux_nmos() + core.coupler_and_summer()
-    _, _, _, rest_top = draw_groups(scratch, rest, mux_right + GROUP_GAP, 0.0)
+    _, rest_others, _, rest_top = draw_groups(scratch, rest, mux_right + GROUP_GAP, 0.0)
     rest_top = max(rest_top, 2 * RES_HEAD + 4.2)
     upper = Bus(-1)
-    upper.pins = split(pins, 0.0)[1] + mux_others + [(0.0, "VDDA", 0.0, "met2")]
+    upper.pins = split(pins, 0.0)[1] + mux_gates + mux_others + rest_others + [(0.0, "VDDA", 0.0, "met2")]
+    strap_x = 1.0
+    upper.reach["VSS"] = strap_x
+    upper.order = UPPER_TRACKS
+    upper.through = [["dip", "din", "dqn", "dqp"], DRAINS]
     upper.edge = cursor - upper.depth()
     yd = upper.edge - 0.4 - max(ring_top, mux_top, rest_top)
 
@@ -440,10 +451,10 @@ def main():
     inner = (inner_rel[0], yd + inner_rel[1], inner_rel[2], yd + inner_rel[3])
     _, outer, ring_pin = draw_ring(canvas, inner)
     mux_gates, mux_others, mux_right, _ = draw_groups(canvas, core.mux_pmos(), mux_x, yd)
-    upper.pins = others + mux_others + [ring_pin]
     rest_gates, rest_others, right, _ = draw_groups(canvas, rest, mux_right + GROUP_GAP, yd)
+    upper.pins = others + mux_gates + mux_others + rest_others + [ring_pin]
     near = Bus(1)
-    near.pins = rest_gates + rest_others
+    near.pins = rest_gates
     x = right + GROUP_GAP
     for name in ("xgm_i.xrp", "xgm_q.xrp", "xgm_q.xrn", "xgm_i.xrn"):
         found, right, _ = draw_resistor(canvas, x + RES_W / 2, yd, devices[name]["nets"][:2])
@@ -461,7 +472,6 @@ def main():
         levels.setdefault(net, []).append(lo_edge - 0.5 - index * TRACK_PITCH)
     last = min(levels["VSS"])
     lo_left, lo_right = 0.0, max(x for x, _, _, _ in gates) + 0.5
-    strap_x = lo_left + 1.0
     for net, ys in levels.items():
         for y in ys:
             canvas.rect("met3", lo_left, y - TRACK_W / 2, lo_right, y + TRACK_W / 2)
@@ -478,14 +488,10 @@ def main():
         canvas.square("via2", x, y, 0.2)
         canvas.rect("met2", x - 0.14, last - 0.185, x + 0.14, last)
 
-    # multiplexer gates on the last bus, which also ties the shields
-    bottom = Bus(1)
-    bottom.pins = mux_gates
-    bottom.edge = min(min(levels["VSS"]) - TRACK_W / 2, near.edge - near.depth()) - 0.4
-    bottom.reach["VSS"] = strap_x
-    buses += [upper, near, bottom]
-    canvas.rect("met4", strap_x - 0.2, bottom.track_y("VSS") - 0.2, strap_x + 0.2, max(levels["VSS"]) + 0.2)
-    canvas.square("via3", strap_x, bottom.track_y("VSS"), 0.2)
+    # shields tied to the ground track above the mixer, left of its deep nwell
+    buses += [upper, near]
+    canvas.rect("met4", strap_x - 0.2, min(levels["VSS"]) - 0.2, strap_x + 0.2, upper.track_y("VSS") + 0.2)
+    canvas.square("via3", strap_x, upper.track_y("VSS"), 0.2)
 
     # the field keeps its met3 pads 1.34 from the array's capm
     risers = place_risers(buses, ports, array_right + 2.0, lo_right + 1.0, max(rights) - 0.5)
