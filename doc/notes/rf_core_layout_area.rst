@@ -22,6 +22,9 @@ The plan gives the whole transmitter 0.1 mm2, and the shaper core takes 79,639 u
    * - the Gm tails under the capacitor array, routed on met1 (commit b16020f)
      - 216.4 x 125.3
      - 27,105
+   * - the last tier's pins routed up where they can (commit ebf0cb9)
+     - 216.4 x 123.2
+     - 26,648
 
 Cause
 -----
@@ -40,6 +43,9 @@ keep 1.34 um from the capm (capm.11 in Magic). The first try put the field 1.5 u
 met1 vias under met3 pads as wide as a met3 track, which failed capm.2b_a, capm.11, m3.2 and m3.6. The field
 now starts 2.0 um from the array, and the stacks use upright met3 pads of 0.36 x 0.72 um.
 
-The core is left at 27,105 um2, which puts the transmitter near 0.107 mm2. The Gm pair row and the multiplexer
-carry signals, so they were not put under the plates (the bottom plates carry the shaper outputs). The last tier
-(mixer, multiplexer and the small devices, with three buses) is about 50 um high and is the next place to save.
+In the last tier the multiplexer gates and the contacts of the small devices now go up to the bus above the
+mixer, which removed the bus under the carrier lines. The core is left at 26,648 um2, which puts the transmitter
+near 0.106 mm2. The Gm pair row and the multiplexer carry signals, so they were not put under the plates (the
+bottom plates carry the shaper outputs). The last tier (mixer, multiplexer and the small devices, with two buses
+and the carrier lines) is about 50 um high and is the next place to save, for example with tracks on met1 and
+met3 together as in the shaper core.

@@ -1,5 +1,5 @@
-Gm drain tracks in the RF core
-==============================
+Gm drain and mixer input tracks in the RF core
+==============================================
 
 The four Gm drains (mip, min, mqp, mqn) run on met3 tracks under the Gm pair row, which also carries the gates
 and the degeneration nodes of both paths. The capacitances below are the sums over every coupling capacitor of
@@ -39,6 +39,12 @@ changed twice.
      - 133.1
      - 126.4
      - 12.2
+   * - the same, with the last tier's bus ordered as below (commit ebf0cb9)
+     - 154.0
+     - 144.1
+     - 147.3
+     - 139.5
+     - 11.3
 
 Cause
 -----
@@ -57,3 +63,15 @@ coupling between the I and Q drains fell to 2.9 fF (mip to mqp) and 4.4 fF (min 
 The remaining 11 to 12 fF comes mostly from the drain tracks of the I path being longer on their way to the
 risers (22.4 fF from mip to min against 17.1 fF from mqp to mqn). No bench has run on the extracted RF core yet,
 so the effect on the sideband is not measured.
+
+Mixer inputs
+------------
+
+The mixer inputs (dip, din, dqp, dqn) and the Gm drains also share the bus over the last tier (mixer,
+multiplexer and the small devices). There the order by pin position put dip beside dqp and din beside dqn. The
+differential coupling between the paths, C(dip, dqp) + C(din, dqn) - C(dip, dqn) - C(din, dqp), read 23.0 fF at
+commit b16020f, and 3.7 fF for the Gm drains. At commit ebf0cb9 the bus takes the mixer inputs nearest the
+rows, then the drains, each path's pair between VSS tracks, and the stubs of each kind run on to the last track
+of that kind. The differential coupling is now 0.3 fF for the mixer inputs and 1.0 fF for the drains. The total
+capacitances of the mixer inputs are 63.7, 66.8, 69.0 and 69.0 fF (dip, din, dqp, dqn), so the I pair is 7.5 fF
+lighter than the Q pair, against 0.6 fF at commit b16020f. ``make rf-caps`` prints all of these figures.
