@@ -1,12 +1,12 @@
 * start-up run and its judging, shared by the start-up decks
 * Included inside a .control block after the deck's own saves. It needs tenable, tbb and vdigital
 * as vectors and leaves tready, missing and worst (the latest settling time, in tone periods).
-save ENABLE READY OUTP OUTN xdut.xbaseband.vcm xdut.vbgm xdut.xbaseband.ish xdut.xbaseband.isq
+save ENABLE READY OUTP OUTN xdut.vcm xdut.vbgm xdut.ish xdut.isq
 + xdut.gmt xdut.gmc
-+ xdut.xbaseband.xshaper.xpath_i_pbias xdut.xbaseband.xshaper.xpath_q_pbias
-+ xdut.xbaseband.xshaper.xpath_i_pcas xdut.xbaseband.xshaper.xpath_q_pcas
-+ xdut.xbaseband.xshaper.xpath_i_ncas xdut.xbaseband.xshaper.xpath_q_ncas
-+ xdut.xbaseband.xshaper.vi1p xdut.xbaseband.xshaper.vi1n xdut.xbaseband.xshaper.vq1p xdut.xbaseband.xshaper.vq1n
++ xdut.xshaper.xpath_i_pbias xdut.xshaper.xpath_q_pbias
++ xdut.xshaper.xpath_i_pcas xdut.xshaper.xpath_q_pcas
++ xdut.xshaper.xpath_i_ncas xdut.xshaper.xpath_q_ncas
++ xdut.xshaper.vi1p xdut.xshaper.vi1n xdut.xshaper.vq1p xdut.xshaper.vq1n
 + xdut.vi2p xdut.vi2n xdut.vq2p xdut.vq2n
 + xdut.xrf.gip xdut.xrf.gin xdut.xrf.gqp xdut.xrf.gqn
 
@@ -28,20 +28,20 @@ end
 let ready_periods = (tready - tenable)/tbb
 echo "READY at $&ready_periods periods after enable"
 
-let vcm = v(xdut.xbaseband.vcm)
+let vcm = v(xdut.vcm)
 let vbgm = v(xdut.vbgm)
-let ish = v(xdut.xbaseband.ish)
-let isq = v(xdut.xbaseband.isq)
+let ish = v(xdut.ish)
+let isq = v(xdut.isq)
 let gm_tail = v(xdut.gmt)
 let gm_cascode = v(xdut.gmc)
-let pbias_i = v(xdut.xbaseband.xshaper.xpath_i_pbias)
-let pbias_q = v(xdut.xbaseband.xshaper.xpath_q_pbias)
-let pcas_i = v(xdut.xbaseband.xshaper.xpath_i_pcas)
-let pcas_q = v(xdut.xbaseband.xshaper.xpath_q_pcas)
-let ncas_i = v(xdut.xbaseband.xshaper.xpath_i_ncas)
-let ncas_q = v(xdut.xbaseband.xshaper.xpath_q_ncas)
-let cm_vi1 = (v(xdut.xbaseband.xshaper.vi1p) + v(xdut.xbaseband.xshaper.vi1n))/2
-let cm_vq1 = (v(xdut.xbaseband.xshaper.vq1p) + v(xdut.xbaseband.xshaper.vq1n))/2
+let pbias_i = v(xdut.xshaper.xpath_i_pbias)
+let pbias_q = v(xdut.xshaper.xpath_q_pbias)
+let pcas_i = v(xdut.xshaper.xpath_i_pcas)
+let pcas_q = v(xdut.xshaper.xpath_q_pcas)
+let ncas_i = v(xdut.xshaper.xpath_i_ncas)
+let ncas_q = v(xdut.xshaper.xpath_q_ncas)
+let cm_vi1 = (v(xdut.xshaper.vi1p) + v(xdut.xshaper.vi1n))/2
+let cm_vq1 = (v(xdut.xshaper.vq1p) + v(xdut.xshaper.vq1n))/2
 let cm_vi2 = (v(xdut.vi2p) + v(xdut.vi2n))/2
 let cm_vq2 = (v(xdut.vq2p) + v(xdut.vq2n))/2
 let cm_gi = (v(xdut.xrf.gip) + v(xdut.xrf.gin))/2

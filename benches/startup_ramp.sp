@@ -72,7 +72,7 @@ cready READY 0 1p
 
 .control
 set num_threads=1
-save VDDA VDDD xdut.xrf.dump xdut.clamp xdut.xbaseband.run
+save VDDA VDDD xdut.xrf.dump xdut.clamp xdut.run
 .include settle_nodes.spice
 write startup_ramp.raw
 
@@ -81,7 +81,7 @@ meas tran vdda_at_enable find v(VDDA) at=$&tenable
 meas tran vddd_at_enable find v(VDDD) at=$&tenable
 meas tran ready_before_enable_v max v(READY) from=0 to=$&tenable
 meas tran clamp_at_enable find v(xdut.clamp) at=$&tenable
-meas tran run_before_enable_v max v(xdut.xbaseband.run) from=0 to=$&tenable
+meas tran run_before_enable_v max v(xdut.run) from=0 to=$&tenable
 let pumped = v(xdut.xrf.dump) - v(VDDA)
 meas tran dump_over_vdda_v max pumped from=0 to=$&tenable
 
@@ -89,7 +89,7 @@ meas tran dump_over_vdda_v max pumped from=0 to=$&tenable
 let tclose = tenable + 2.9*tbb
 meas tran clamp_while_held_v min v(xdut.clamp) from=$&tenable to=$&tclose
 let clamp_v = v(xdut.clamp)
-let run_v = v(xdut.xbaseband.run)
+let run_v = v(xdut.run)
 meas tran tclamp when clamp_v=$&half fall=1 td=$&tenable
 meas tran trun when run_v=$&half rise=1 td=$&tenable
 let clamp_open_periods = (tclamp - tenable)/tbb

@@ -1,5 +1,5 @@
-.subckt mudtone_baseband VDDA VDDD VSS BBI BBQ DATA RANGE ENABLE IBIAS READY vi2p vi2n vq2p vq2n VBGM
-+ clamp clampb gmt gmc sel selb en
+.subckt mudtone_baseband VDDA VDDD VSS BBI BBQ DATA RANGE ENABLE IBIAS READY bb_i bb_ib bb_q bb_qb run
++ runb rng VCM ish isq VBGM clamp clampb gmt gmc sel selb en
 
 * input buffers, logic and gate drivers
 xinbuf VDDD VSS BBI BBQ DATA RANGE ENABLE bb_i bb_ib bb_q bb_qb clk_bb data_d range_d en_d en enb
@@ -10,10 +10,4 @@ xctrl clk_bb en_d data_d range_d sel_l clamp_l run_l rng_l ready_l ctrl_logic vd
 * Both paths share one ish line and one isq line, so the mirror outputs' mismatch is common to
 * I and Q and only the shaper's own tails and steer devices set the I/Q error.
 xbias VDDA VSS IBIAS en enb rng rngb VCM VBGM ish ish isq isq gmt gmc bias
-
-* sine shapers, last
-xshaper VDDA VSS bb_i bb_ib bb_q bb_qb run runb rng VCM ish ish isq isq vi2p vi2n vq2p vq2n shaper
-
-* estimated wire load
-cw_vcm VCM VSS 50f
 .ends mudtone_baseband
