@@ -173,6 +173,44 @@ draws of the model. `make record` sends 256 pseudo-random symbols (seed 1625) th
 commit b837e79 all 256 landed on the right sideband in both ranges, with the worst symbol at 59.9 dBc (wide) and
 34.9 dBc (narrow), and `doc/model_record.png` plots the output's instantaneous frequency.
 
+## Integration
+
+The IP has the ports of the Pins table, in the order of `.subckt mudtone_tx`. VDDA feeds the analog blocks and the
+summer, VDDD the input buffers, the logic and the switch drivers, and both share VSS, which is also the substrate.
+VDDD may sit up to 0.1 V below VDDA. ENABLE must stay low until both supplies are in range; with ENABLE low the
+analog blocks are powered down to 15.1 uA of VDDA at tt, the mixer's p-well and the outputs are held at VDDA, and
+the carrier may keep running. IBIAS must be sunk from a PTAT source of 10 uA at 27 C before ENABLE rises. The
+carrier lines are 25%-duty phases at VDDD levels, each loading its driver with four 10/0.5 um switch gates and about
+16 fF of wiring.
+
+Two cores are drawn, each by its own klayout.db script, and are placed as blocks from their LEF abstracts. The bias
+block and the input buffers have no layout yet, and the logic is routed on its own by `make ctrl-flow`.
+
+| View | Target | File |
+|---|---|---|
+| shaper GDS | `make gds` | `build/gds/shaper.gds` |
+| RF core GDS | `make gds` | `build/gds/rf_core.gds` |
+| LEF abstracts (Magic's `lef write -hide`) | `make lef` | `build/lef/shaper.lef`, `build/lef/rf_core.lef` |
+| extracted netlists, fingers merged | `make extracted` | `build/merged/shaper.spice`, `build/merged/rf_core.spice` |
+| Verilog stub, ports and directions only | `make stub` reads it in Yosys under `tests/cases/stub_top.sv` | `rtl/mudtone_tx.v` |
+
+`signoff/shaper.toml` and `signoff/rf_core.toml` check each abstract against its layout (size, pins on their own
+nets, every metal covered).
+
+| Part | Area (um2) | Budget |
+|---|---|---|
+| shaper core, drawn | 79,639 (335.0 x 237.7 um) | 60,000 |
+| RF core, drawn | 26,648 (216.4 x 123.2 um) | |
+| logic, routed die of `make ctrl-flow` | 2,500 (50 x 50 um) | |
+| bias and input buffers | not drawn (1,045 um2 of gate area) | |
+| whole IP, drawn parts | 108,787 | 100,000 |
+
+The shaper was not shrunk. Its capacitor array takes 29,400 um2 (21,558 um2 of MIM plate) and its transistor rows
+31,600 um2 around 2,760 um2 of diffusion. Letting the idle steer sinks fill gaps in other rows saved 4,074 um2 but
+lowered narrow_suppression by 7.6 to 10.0 dB, because the rows are kept whole for I/Q symmetry. The lever left is
+the capacitor array stacked over the transistor rows, which needs their routing kept off met3 and met4 below it,
+and it is not tried. Both area figures stand in the pending list.
+
 ## Use
 
 The tools come with the machine image: ngspice 45 with d_cosim, Icarus Verilog with libvvp, Magic, Netgen and
