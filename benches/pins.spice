@@ -1,33 +1,5 @@
 * pin drivers and loads shared by the whole-circuit benches
-.param fm={range > 0.5 ? 1.625e6 : 81.25e3}
-.param fc=416e6 tlo={1/fc} tbb={1/fm}
-.param tfirst=10n tenable={tfirst + tbb - 20n}
-.param ripple_hz=812.5k
-
-* supplies through 1 ohm
-vdda_src vdda_s 0 dc {vdd} sin({vdd} {ripple} {ripple_hz})
-vsense vdda_s vdda_r 0
-rvdda vdda_r VDDA 1
-vddd_src vddd_s 0 dc {vddd}
-rvddd vddd_s VDDD 1
-
-* carrier phases, 200 ohm and 40 ps (10 to 90%)
-* Up to lo_hold, the last carrier period that starts before lo_from tone periods after the first
-* bbi edge, LO0 stays high and the rest low, as in the static state, and with lo_run = 0 they stay
-* so. With lo_from < 0 the carrier runs from time zero, every phase low until LO0 rises one carrier
-* period in.
-.param lo_held={lo_from < 0 ? 0 : 1}
-.param lo_hold={max(0, floor((tfirst + lo_from*tbb)/tlo))*tlo}
-.param lo_first={lo_hold + (1 - lo_held)*tlo}
-.param lo_per={lo_run > 0.5 ? tlo : 1} lo_pw={tlo/4 - 50p}
-vlo0 lo0_s 0 pulse({lo_held*vddd} {(1 - lo_held*lo_run)*vddd} {lo_first + lo_held*tlo/4} 50p 50p {lo_pw + lo_held*tlo/2} {lo_per})
-vlo90 lo90_s 0 pulse(0 {lo_run*vddd} {lo_first + tlo/4} 50p 50p {lo_pw} {lo_per})
-vlo180 lo180_s 0 pulse(0 {lo_run*vddd} {lo_first + tlo*2/4} 50p 50p {lo_pw} {lo_per})
-vlo270 lo270_s 0 pulse(0 {lo_run*vddd} {lo_first + tlo*3/4} 50p 50p {lo_pw} {lo_per})
-rlo0 lo0_s LO0 200
-rlo90 lo90_s LO90 200
-rlo180 lo180_s LO180 200
-rlo270 lo270_s LO270 200
+.include supplies.spice
 
 * tone, data, range and enable, 1 kohm and 1 ns (10 to 90%)
 vbbi bbi_s 0 pulse(0 {vddd} {tfirst} 1.25n 1.25n {tbb/2 - 1.25n} {tbb})
@@ -49,11 +21,6 @@ rbbq bbq_s BBQ 1k
 rdata data_s DATA 1k
 rrange range_s RANGE 1k
 renable enable_s ENABLE 1k
-
-* reference current, proportional to absolute temperature
-bibias 0 IBIAS i={10u*(temper + 273.15)/300.15}
-ribias IBIAS 0 10meg
-cibias IBIAS 0 1p
 
 * loads
 cready READY 0 1p

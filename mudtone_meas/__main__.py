@@ -7,12 +7,18 @@ from pathlib import Path
 
 from .baseband import baseband_figures
 from .record import MeasurementError, read_record
+from .rf_core import TEST_TONE, core_figures, core_lines
 from .settling import settling, settling_lines
 from .transmitter import two_symbol_figures
 
 WIDE_TONE = 1.625e6
 NARROW_TONE = 81.25e3
-RAW_NAMES = {"transmitter": "tx_wide.raw", "baseband": "shaper_narrow.raw", "settling": "tx_wide.raw"}
+RAW_NAMES = {
+    "transmitter": "tx_wide.raw",
+    "baseband": "shaper_narrow.raw",
+    "settling": "tx_wide.raw",
+    "rf_core": "rf_core.raw",
+}
 
 
 def parse(argv):
@@ -20,8 +26,8 @@ def parse(argv):
     parser.add_argument("kind", choices=sorted(RAW_NAMES))
     parser.add_argument("--raw", help="raw file (default: the bench's raw file in $SIGNOFF_DIR)")
     parser.add_argument("--data", type=int, help="baseband: data bit of the run (default: $SIGNOFF_DATA)")
-    parser.add_argument("--fm", type=float, help="tone frequency in Hz (default: from $SIGNOFF_RANGE, "
-                        "else the wide tone for the transmitter and the narrow one for the baseband)")
+    parser.add_argument("--fm", type=float, help="tone frequency in Hz (default: fc/64 for the RF core, else from "
+                        "$SIGNOFF_RANGE, else the wide tone for the transmitter and the narrow one for the baseband)")
     parser.add_argument("--ripple", type=float, help="transmitter: supply ripple of the run in V "
                         "(default: $SIGNOFF_RIPPLE, else the deck's 0)")
     parser.add_argument("--step", type=int, default=8, help="settling: carrier periods between window starts")
@@ -51,7 +57,9 @@ def main(argv=None):
         wide = environment_number("SIGNOFF_RANGE", None, float(arguments.kind != "baseband")) > 0.5
         fm = arguments.fm or (WIDE_TONE if wide else NARROW_TONE)
         record = read_record(raw)
-        if arguments.kind == "transmitter":
+        if arguments.kind == "rf_core":
+            lines = core_lines(core_figures(record, arguments.fm or TEST_TONE))
+        elif arguments.kind == "transmitter":
             ripple = environment_number("SIGNOFF_RIPPLE", arguments.ripple, 0.0)
             lines = two_symbol_figures(record, fm).lines(floor=ripple == 0)
         elif arguments.kind == "settling":
