@@ -81,13 +81,13 @@ cload_p OUTP 0 0.5p
 cload_n OUTN 0 0.5p
 
 .save v(OUTP) v(OUTN) v(sel) v(vi2p) v(vi2n) v(vq2p) v(vq2n) v(VDDA) i(vsense) v(gmt) v(vbgm)
-.save v(xdut.gip) v(xdut.gin) v(xdut.gqp) v(xdut.gqn)
 .csparam tstop={tstop}
 
 .control
 set num_threads=1
-tran 100p $&tstop 0 1n
-write rf_core.raw v(OUTP) v(OUTN) v(sel) v(vi2p) v(vi2n) v(vq2p) v(vq2n) v(VDDA) i(vsense) v(gmt) v(vbgm) v(xdut.gip) v(xdut.gin) v(xdut.gqp) v(xdut.gqn)
+* a 25 ps step, because at 1 ns the numerical image reached about -66 dBc
+tran 25p $&tstop 0 25p
+write rf_core.raw v(OUTP) v(OUTN) v(sel) v(vi2p) v(vi2n) v(vq2p) v(vq2n) v(VDDA) i(vsense) v(gmt) v(vbgm)
 rusage totcputime
 .endc
 .end

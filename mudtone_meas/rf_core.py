@@ -6,10 +6,13 @@ import numpy as np
 
 from .record import MeasurementError
 from .spectrum import tone_bins
-from .transmitter import SPAN, db, output_bins
+from .transmitter import SPAN, db
 
 CARRIER_RATIO = 64
 TEST_TONE = 416e6 / CARRIER_RATIO
+# At 16 points a carrier period the mixer's 15th and 17th harmonics fold onto the image bin near
+# -65 dBc, so the record is resampled far more finely than the whole modulator's.
+POINTS_PER_CARRIER = 256
 
 # The first record ends GUARD tone periods before the sel swap. The second starts SETTLE_CARRIERS
 # carrier periods after it, and the deck's stop time follows the same count.
@@ -40,7 +43,8 @@ def symbol_figures(record, data, fm, start, outputs=("v(outp)", "v(outn)"), inpu
     """Figures over one tone period from start; data 1 wants fc + fm, data 0 wants fc - fm."""
     if data not in (0, 1):
         raise MeasurementError(f"data must be 0 or 1, not {data}")
-    bins, window = output_bins(record, fm, 1, start, outputs, inputs, CARRIER_RATIO)
+    window = record.window([*outputs, *inputs], start, 1 / fm, CARRIER_RATIO * POINTS_PER_CARRIER)
+    bins = np.abs(tone_bins(window[outputs[0]] - window[outputs[1]]))
     side = 1 if data else -1
     wanted = bins[CARRIER_RATIO + side]
     image = bins[CARRIER_RATIO - side]

@@ -87,11 +87,11 @@ def ready_time(record, ready="v(ready)"):
     return record.crossing(ready, high / 2)
 
 
-def output_bins(record, fm, periods=2, start=None, outputs=("v(outp)", "v(outn)"), extra=(), ratio=CARRIER_RATIO):
+def output_bins(record, fm, periods=2, start=None, outputs=("v(outp)", "v(outn)"), extra=()):
     """Magnitudes of the differential output's bins over whole tone periods, and the resampled window."""
     if start is None:
         start = record_start(record, fm=fm)
-    points = periods * ratio * POINTS_PER_CARRIER
+    points = periods * CARRIER_RATIO * POINTS_PER_CARRIER
     window = record.window([*outputs, *extra], start, periods / fm, points)
     return np.abs(tone_bins(window[outputs[0]] - window[outputs[1]])), window
 
