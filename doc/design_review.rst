@@ -127,7 +127,9 @@ A row of the pending list is named where that run does not exist yet or its figu
      - CI red, and the circuit fault lost
      - The layout script takes every device and net from the schematic files, and the fault's build remakes the
        GDS, the extraction and the merged netlist (``make extracted``).
-     - ``narrow_unit_unswitched`` in both configurations; ``layout_q_unit_on_i_net`` (lvs) in the analog one.
+     - ``narrow_unit_unswitched`` in both configurations; ``layout_q_unit_on_i_net`` (lvs) in the shaper's.
+       ``mixer_lo_swap`` patches the mixer's schematic and the RF core's layout script alike and is rebuilt by
+       ``make extracted``; ``layout_lo_wrong_phase`` (lvs) in the RF core's configuration.
    * - 17
      - On two cores the serial parts of CI (set-up, extraction, agreement runs, faults) add up past 120 minutes at
        8 core-minutes a whole-circuit run.
@@ -247,4 +249,5 @@ A row of the pending list is named where that run does not exist yet or its figu
        two-period records runs about 1,000 carrier periods.
      - the drawn RF core's row would miss what it is drawn to catch
      - The locked row keeps 30 dBc, an own row holds 45 dBc, and the test tone sits at fc/64.
-     - The RF core's configuration, not built yet (``rf_core`` in the pending list).
+     - ``rf_sideband`` and ``rf_sideband_plan`` on the extracted RF core (``signoff/rf_core.toml``, bench
+       ``rf_core``, 64 carrier periods a record, about 80 s a corner).
