@@ -16,12 +16,19 @@ rvddd vddd_s VDDD 1
 * bbi edge, LO0 stays high and the rest low, as in the static state, and with lo_run = 0 they stay
 * so. With lo_from < 0 the carrier runs from time zero, every phase low until LO0 rises one carrier
 * period in.
+* With the carrier static and lo_turn > 0, LO0 falls and LO90 rises at lo_turn for lo_turn_width,
+* once every lo_turn_period, so that the Q path reaches the outputs in place of I. A deck that turns
+* the carrier sets these after this file, because the last value of a parameter wins.
+.param lo_turn=0 lo_turn_width=1 lo_turn_period=2
+.param lo_turned={lo_run > 0.5 || lo_from < 0 || lo_turn <= 0 ? 0 : 1}
 .param lo_held={lo_from < 0 ? 0 : 1}
 .param lo_hold={max(0, floor((tfirst + lo_from*tbb)/tlo))*tlo}
 .param lo_first={lo_hold + (1 - lo_held)*tlo}
 .param lo_per={lo_run > 0.5 ? tlo : 1} lo_pw={tlo/4 - 50p}
-vlo0 lo0_s 0 pulse({lo_held*vddd} {(1 - lo_held*lo_run)*vddd} {lo_first + lo_held*tlo/4} 50p 50p {lo_pw + lo_held*tlo/2} {lo_per})
-vlo90 lo90_s 0 pulse(0 {lo_run*vddd} {lo_first + tlo/4} 50p 50p {lo_pw} {lo_per})
+vlo0 lo0_s 0 pulse({lo_held*vddd} {(1 - lo_held*lo_run - lo_turned)*vddd} {lo_turned ? lo_turn : lo_first + lo_held*tlo/4} 50p 50p
++ {lo_turned ? lo_turn_width : lo_pw + lo_held*tlo/2} {lo_turned ? lo_turn_period : lo_per})
+vlo90 lo90_s 0 pulse(0 {(lo_run + lo_turned)*vddd} {lo_turned ? lo_turn : lo_first + tlo/4} 50p 50p
++ {lo_turned ? lo_turn_width : lo_pw} {lo_turned ? lo_turn_period : lo_per})
 vlo180 lo180_s 0 pulse(0 {lo_run*vddd} {lo_first + tlo*2/4} 50p 50p {lo_pw} {lo_per})
 vlo270 lo270_s 0 pulse(0 {lo_run*vddd} {lo_first + tlo*3/4} 50p 50p {lo_pw} {lo_per})
 rlo0 lo0_s LO0 200

@@ -1,13 +1,13 @@
-"""Per-path parameters of the model from the Gm drain currents of a static-carrier baseband run."""
+"""Per-path parameters of the model from the drain currents that reach the outputs in a static-carrier run."""
 
 from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.optimize import least_squares
 
+from mudtone_meas.baseband import drain_window, referred, swap_turns, turn_harmonics
 from mudtone_meas.record import MeasurementError
 from mudtone_meas.spectrum import harmonics
-from mudtone_meas.transmitter import symbol_records
 
 # pin timing of benches/pins.spice: the first BBI edge, and half of the 1.25 ns edge to the threshold
 FIRST_EDGE = 10e-9
@@ -16,8 +16,9 @@ ORDERS = (1, 3, 5)
 SAMPLES = 512
 STEP = 25e-3
 FUNDAMENTAL_TOLERANCE = 1e-3
-CURRENTS = ("i(vsip)", "i(vsin)", "i(vsqp)", "i(vsqn)")
-OUTPUTS = ("v(outp_i)", "v(outn_i)", "v(outp_q)", "v(outn_q)")
+SEL = "v(xdut.sel)"
+OUTPUT = "v(outp)"
+SUPPLY = "v(vdda)"
 
 
 @dataclass
@@ -133,58 +134,69 @@ def fit_path(measured, fm, rising):
     return PathFit(f0 * fm, q, tau / fm, gm, cubic, residual=residual), gate
 
 
-def record_harmonics(record, start, fm, names, orders, periods=2):
-    """Complex harmonics of the difference of two traces, referred to time zero."""
-    window = record.window(names, start, periods / fm, periods * SAMPLES)
-    tones = harmonics(window[names[0]] - window[names[1]], periods, orders)
-    return {order: value * np.exp(-2j * np.pi * fm * order * start) for order, value in tones.items()}
+def common_second(record, turn, fm):
+    """2fm harmonic of each path's common-mode drain current, referred to time zero."""
+    seconds = {}
+    for path, periods, starts in (("i", turn.periods, (turn.i_before, turn.i_after)), ("q", turn.q_periods, (turn.q,))):
+        values = []
+        for start in starts:
+            positive, negative, _ = drain_window(record, start, fm, periods)
+            values.append(referred(harmonics((positive + negative) / 2, periods, (2,)), fm, start)[2])
+        seconds[path] = np.mean(values)
+    return seconds
 
 
-def fit(record, fm, periods=2):
-    """Model parameters from a baseband_fit record: I and Q from the straight (data 0) record,
-    the crossed (data 1) record kept for comparison."""
-    records = {data: start for start, data in symbol_records(record, fm, periods, swap="v(xchain.sel)")}
+def fit(record, fm):
+    """Model parameters from a baseband_fit record: I and Q from the straight (data 0) state, the
+    crossed (data 1) state kept for comparison. The drain currents are those that the mixer passes
+    to the outputs, I with LO0 high and Q with LO90 high."""
+    turns = {data: turn for turn, data in swap_turns(record, fm, SEL)}
+    if set(turns) != {0, 1}:
+        raise MeasurementError(f"the Q records hold mux state {sorted(turns)} only, not both")
     rising = {"i": FIRST_EDGE + HALF_EDGE, "q": FIRST_EDGE + HALF_EDGE + 0.25 / fm}
-    # the drains sink current, so the model's current is the negative of the sense sources'
-    pairs = {"i": ("i(vsin)", "i(vsip)"), "q": ("i(vsqn)", "i(vsqp)")}
     measured, paths = {}, {}
-    for data, start in records.items():
-        for path, names in pairs.items():
-            tones = record_harmonics(record, start, fm, names, (0, 1, 2, 3, 5), periods)
+    for data, turn in turns.items():
+        i_tones, q_tones, _, _ = turn_harmonics(record, turn, fm, (0, 1, 2, 3, 5))
+        for path, tones in (("i", i_tones), ("q", q_tones)):
             if abs(tones[1]) <= 0:
                 raise MeasurementError(f"the {path} path carries no tone in the data {data} record")
             if path == "q" and data == 1:
                 tones = {order: -value for order, value in tones.items()}
             measured[(path, data)] = tones
 
-    straight = records[0]
-    for path, names in pairs.items():
+    straight = turns[0]
+    seconds = common_second(record, straight, fm)
+    for path in ("i", "q"):
         tones = measured[(path, 0)]
         path_fit, gate = fit_path(tones, fm, rising[path])
-        window = record.window(names, straight, periods / fm, periods * SAMPLES)
-        common = -(window[names[0]] + window[names[1]]) / 2
-        second = harmonics(common, periods, (2,))[2]
         gate_fundamental = np.fft.rfft(gate)[1] / SAMPLES * 2
         # square term: the common-mode tone at 2fm against gm v^2, whose 2fm part is V1^2 / 2
-        reference = path_fit.gm * gate_fundamental**2 / 2 * np.exp(2j * np.pi * fm * 2 * straight)
-        path_fit.square = float(np.real(second / reference)) if abs(reference) > 0 else 0.0
+        reference = path_fit.gm * gate_fundamental**2 / 2
+        path_fit.square = float(np.real(seconds[path] / reference)) if abs(reference) > 0 else 0.0
         path_fit.offset = float(np.real(tones[0]))
         paths[path] = path_fit
 
-    window = record.window((*CURRENTS, *OUTPUTS), straight, periods / fm, periods * SAMPLES)
-    drain = -float(np.mean([np.mean(window[name]) for name in CURRENTS]))
-    current = harmonics(-window["i(vsip)"], periods, (1,))[1]
-    voltage = harmonics(window["v(outp_i)"], periods, (1,))[1]
+    # mean drain current of all four drains, each while it reaches the outputs
+    means = []
+    for start, periods in ((straight.i_before, straight.periods), (straight.q, straight.q_periods),
+                           (straight.i_after, straight.periods)):
+        positive, negative, _ = drain_window(record, start, fm, periods)
+        means.append((np.mean(positive) + np.mean(negative)) / 2)
+    drain = float((means[0] + means[2]) / 4 + means[1] / 2)
+
+    # summer load: the I tone current against the tone it makes on OUTP, and the VSG that is left
+    # at the mean drain current
+    positive, _, window = drain_window(record, straight.i_before, fm, straight.periods, extra=(OUTPUT, SUPPLY))
+    current = harmonics(positive, straight.periods, (1,))[1]
+    voltage = harmonics(window[OUTPUT], straight.periods, (1,))[1]
     if abs(voltage) <= 0:
-        raise MeasurementError("the I summer output carries no tone")
+        raise MeasurementError("the summer output carries no tone")
     conductance = float(abs(current) / abs(voltage))
-    supply = float(np.mean(record.window(("v(vdda)",), straight, periods / fm, 64)["v(vdda)"]))
-    output = float(np.mean(window["v(outp_i)"]))
-    threshold = supply - output - drain / conductance
+    threshold = float(np.mean(window[SUPPLY]) - np.mean(window[OUTPUT])) - drain / conductance
 
     # Crossed mux state: its Q/I ratio against the straight state's, as a gain and a change of the
-    # Q pole's time constant. Q is taken against I of its own record, because both paths drift
-    # together by about 0.1 degrees between the records, which moves no sideband.
+    # Q pole's time constant. Both Q records sit about the swap as in tx_wide, so the crossed one
+    # holds the same part of the Q path's response to the swap.
     crossed = (measured[("q", 1)][1] / measured[("i", 1)][1]) / (measured[("q", 0)][1] / measured[("i", 0)][1])
     omega = 2 * np.pi * fm
     tau = paths["q"].tau

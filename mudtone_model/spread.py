@@ -8,15 +8,14 @@ from pathlib import Path
 
 import numpy as np
 
-from mudtone_meas.baseband import baseband_figures, image_rejection_db
+from mudtone_meas.baseband import baseband_figures, image_rejection_db, swap_turns
 from mudtone_meas.record import MeasurementError, read_record
-from mudtone_meas.transmitter import symbol_records
 
 from . import deck
 from .agreement import FIT_DECK, WIDE_TONE, signoff_paths
-from .fit import FIRST_EDGE, HALF_EDGE, fit, gate_harmonics
+from .fit import FIRST_EDGE, HALF_EDGE, SEL, fit, gate_harmonics
 
-# Eight draws, as in the wide-range I/Q spread rows: about 8 minutes of CPU, three at a time.
+# Eight draws, as in the wide-range I/Q spread rows: about 16 minutes of CPU, three at a time.
 TRANSISTOR_DRAWS = 8
 PARALLEL = 3
 MODEL_DRAWS = 1000
@@ -59,8 +58,8 @@ def transistor_draws(folder, header, netlist, draws=TRANSISTOR_DRAWS, parallel=P
             raise failed
         for seed, run in runs:
             record = read_record(run.folder / "baseband_fit.raw")
-            states = {data: baseband_figures(record, data, WIDE_TONE, start=start)
-                      for start, data in symbol_records(record, WIDE_TONE, swap="v(xchain.sel)")}
+            states = {data: baseband_figures(record, data, WIDE_TONE, turn=turn)
+                      for turn, data in swap_turns(record, WIDE_TONE, SEL)}
             results.append({"seed": seed, "fit": fit(record, WIDE_TONE), "states": states})
     return results, cpu
 

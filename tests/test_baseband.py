@@ -6,7 +6,21 @@ from rawfile import write_raw
 
 FM = 81.25e3
 READY = 90e-6
-STOP = READY + 2.3 / FM
+TURN = READY + 1.2 / FM
+STOP = TURN + 6.3 / FM
+
+
+def static_carrier(time, in_phase, quadrature, turn=TURN):
+    """Output traces of a static-carrier run: I reaches the outputs with LO0 high, Q while LO0 is low."""
+    low = (time >= turn) & (time < turn + 3.1 / FM)
+    tone = np.where(low, quadrature, in_phase)
+    return {
+        "v(lo0)": np.where(low, 0.0, 1.8),
+        "i(vload_p)": 80e-6 + tone / 2,
+        "i(vload_n)": 80e-6 - tone / 2,
+        "i(vcap_p)": np.zeros_like(time),
+        "i(vcap_n)": np.zeros_like(time),
+    }
 
 
 def chain(path, gain=1.0, phase_deg=-90.0, third_i=0.0, third_q=0.0, stop=STOP):
@@ -14,13 +28,8 @@ def chain(path, gain=1.0, phase_deg=-90.0, third_i=0.0, third_q=0.0, stop=STOP):
     angle = 2 * np.pi * FM * time
     in_phase = 20e-6 * np.cos(angle) + third_i * 20e-6 * np.cos(3 * angle)
     quadrature = gain * 20e-6 * np.cos(angle + np.radians(phase_deg)) + third_q * 20e-6 * np.cos(3 * angle + 3 * np.radians(-90))
-    traces = {
-        "i(vsip)": 80e-6 + in_phase / 2,
-        "i(vsin)": 80e-6 - in_phase / 2,
-        "i(vsqp)": 80e-6 + quadrature / 2,
-        "i(vsqn)": 80e-6 - quadrature / 2,
-        "v(ready)": np.where(time > READY, 1.8, 0.0),
-    }
+    traces = static_carrier(time, in_phase, quadrature)
+    traces["v(ready)"] = np.where(time > READY, 1.8, 0.0)
     return read_record(write_raw(path, time, traces))
 
 
@@ -57,21 +66,35 @@ def test_third_harmonic_image(tmp_path):
 
 
 def test_short_record_fails(tmp_path):
-    with pytest.raises(MeasurementError, match="not the window"):
-        baseband_figures(chain(tmp_path / "a.raw", stop=READY + 1.5 / FM), 0, FM)
+    with pytest.raises(MeasurementError, match="never turns and returns"):
+        baseband_figures(chain(tmp_path / "a.raw", stop=TURN + 5.0 / FM), 0, FM)
+
+
+def test_drift_between_the_i_records(tmp_path):
+    time = np.arange(0, STOP, 1 / (FM * 2048))
+    angle = 2 * np.pi * FM * time
+    growth = 1 + 0.01 * (time - READY) * FM
+    traces = static_carrier(time, 20e-6 * growth * np.cos(angle), 20e-6 * growth * np.cos(angle - np.pi / 2))
+    traces["v(ready)"] = np.where(time > READY, 1.8, 0.0)
+    figures = baseband_figures(read_record(write_raw(tmp_path / "a.raw", time, traces)), 0, FM)
+    assert figures.drift_pct == pytest.approx(6.2, abs=0.2)
+    assert abs(figures.gain_error_pct) < 0.05
 
 
 @pytest.mark.parametrize("range_pin, fm", [("1", 1.625e6), ("0", FM)])
 def test_tone_follows_the_range(tmp_path, capsys, monkeypatch, range_pin, fm):
     from mudtone_meas.__main__ import main
 
-    time = np.arange(0, 9.5 / fm, 1 / (fm * 2048))
+    time = np.arange(0, 13.5 / fm, 1 / (fm * 2048))
     angle = 2 * np.pi * fm * time
+    low = (time >= 7.2 / fm) & (time < 10.3 / fm)
+    tone = np.where(low, 20.2e-6 * np.cos(angle - np.pi / 2), 20e-6 * np.cos(angle))
     traces = {
-        "i(vsip)": 80e-6 + 10e-6 * np.cos(angle),
-        "i(vsin)": 80e-6 - 10e-6 * np.cos(angle),
-        "i(vsqp)": 80e-6 + 10.1e-6 * np.cos(angle - np.pi / 2),
-        "i(vsqn)": 80e-6 - 10.1e-6 * np.cos(angle - np.pi / 2),
+        "v(lo0)": np.where(low, 0.0, 1.8),
+        "i(vload_p)": 80e-6 + tone / 2,
+        "i(vload_n)": 80e-6 - tone / 2,
+        "i(vcap_p)": np.zeros_like(time),
+        "i(vcap_n)": np.zeros_like(time),
         "v(ready)": np.where(time > 6 / fm, 1.8, 0.0),
     }
     write_raw(tmp_path / "shaper_narrow.raw", time, traces)

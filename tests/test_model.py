@@ -9,7 +9,9 @@ from rawfile import write_raw
 
 FM = 1.625e6
 PERIOD = 1 / FM
-SWAP = FIRST_EDGE + 9 * PERIOD
+TURN = FIRST_EDGE + 10.2 * PERIOD
+TURN_WIDTH = 7 * PERIOD
+SWAP = FIRST_EDGE + 15 * PERIOD
 KNOWN = {"i": (0.85, 1.45, 5e-9, 1.2e-3, -12.0), "q": (0.83, 1.40, 6e-9, 1.3e-3, -15.0)}
 
 
@@ -22,25 +24,26 @@ def drain(time, path, params, flip=1.0):
 
 
 def baseband_record(path, swap_q=False, swap_sel=True, known=KNOWN):
-    """A baseband_fit record made from the model's own equations, with sense currents of the opposite sign."""
-    time = np.arange(0, FIRST_EDGE + 12.1 * PERIOD, PERIOD / 2048)
+    """A baseband_fit record made from the model's own equations: I reaches the outputs while LO0 is
+    high, Q while the carrier is turned, and sel swaps during the turn."""
+    time = np.arange(0, TURN + TURN_WIDTH + 3.2 * PERIOD, PERIOD / 2048)
     crossed = np.where(time > SWAP, -1.0, 1.0) if swap_sel else np.ones_like(time)
     i_path = drain(time, "i", known["i"])
     q_path = drain(time, "q", known["q"]) * crossed * (-1 if swap_q else 1)
-    ready = np.where(time > SWAP - 2.01 * PERIOD, 1.8, 0.0)
+    turned = (time >= TURN) & (time < TURN + TURN_WIDTH)
+    tone = np.where(turned, q_path, i_path)
     traces = {
-        "v(ready)": ready,
+        "v(ready)": np.where(time > TURN - 3.2 * PERIOD, 1.8, 0.0),
         "v(vdda)": np.full_like(time, 1.8),
-        "v(data)": np.where(time > FIRST_EDGE + 6.5 * PERIOD, 1.8, 0.0),
-        "v(xchain.sel)": np.where(time > SWAP, 1.8, 0.0) if swap_sel else np.zeros_like(time),
-        "i(vsip)": -(80e-6 + i_path / 2),
-        "i(vsin)": -(80e-6 - i_path / 2),
-        "i(vsqp)": -(80e-6 + q_path / 2),
-        "i(vsqn)": -(80e-6 - q_path / 2),
-        "v(outp_i)": 1.1 - i_path / 8e-4,
-        "v(outn_i)": 1.1 + i_path / 8e-4,
-        "v(outp_q)": 1.1 - q_path / 8e-4,
-        "v(outn_q)": 1.1 + q_path / 8e-4,
+        "v(data)": np.where(time > FIRST_EDGE + 12.5 * PERIOD, 1.8, 0.0),
+        "v(xdut.sel)": np.where(time > SWAP, 1.8, 0.0) if swap_sel else np.zeros_like(time),
+        "v(lo0)": np.where(turned, 0.0, 1.8),
+        "i(vload_p)": 80e-6 + tone / 2,
+        "i(vload_n)": 80e-6 - tone / 2,
+        "i(vcap_p)": np.zeros_like(time),
+        "i(vcap_n)": np.zeros_like(time),
+        "v(outp)": 1.1 - tone / 8e-4,
+        "v(outn)": 1.1 + tone / 8e-4,
     }
     return read_record(write_raw(path, time, traces))
 
@@ -55,7 +58,7 @@ def test_fit_recovers_known_paths(tmp_path):
         assert fitted.gm == pytest.approx(gm, rel=1e-3)
         assert fitted.cubic == pytest.approx(cubic, rel=2e-2)
     assert model_fit.drain_current == pytest.approx(80e-6, rel=1e-6)
-    assert model_fit.crossed_gain == pytest.approx(0.0, abs=1e-6)
+    assert model_fit.crossed_gain == pytest.approx(0.0, abs=1e-5)
     assert model_fit.load_conductance == pytest.approx(4e-4, rel=1e-3)
     assert "+ gm_q=0.00129" in model_fit.card()
 

@@ -180,6 +180,9 @@ def test_decks_stop_after_the_second_record():
     assert settle is not None
     assert float(settle.group(1)) == SETTLE
     assert re.search(r"^\.param tend=\{tflip \+ \(2\.5 \+ settle \+ 2\.1\)\*tbb\}$", pins, re.MULTILINE)
-    for deck in ("tx_wide.sp", "model/model_tx.sp", "model/baseband_fit.sp"):
+    for deck in ("tx_wide.sp", "model/model_tx.sp"):
         text = (ROOT / "benches" / deck).read_text()
         assert ".csparam tstop={tend}" in text.splitlines(), deck
+    # the fit deck stops a tenth of a period after the I record that follows its carrier turn
+    text = (ROOT / "benches" / "model" / "baseband_fit.sp").read_text()
+    assert ".csparam tstop={lo_turn + lo_turn_width + 3.1*tbb}" in text.splitlines()
