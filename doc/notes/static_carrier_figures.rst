@@ -53,6 +53,8 @@ Nominal runs, old bench on commit b90194c against the bench of commit 1b08644, R
 
 Above 60 dB the suppression turns on a few hundredths of a percent of gain error. The largest change, 6.8 dB at ss_cold in the narrow range, is a gain error of 0.102% against 0.035%. A run with the carrier turned for six periods at ss_cold held the Q current within 0.004% from two to five periods after the turn, and the two I records differ by 0.036%, so neither the settling after a turn nor the drift explains it. Its cause was not found. Two differences of the benches bear on it: on the old one each path's mixer well sat well above its switch sources (see the note on headroom), and on the new one each path is recorded while the other path's drains are on dump. The phase error at ss_cold in the wide range halved, to -0.17 degrees, and the suppression there rose by 1.2 dB. The 3fm spur moved by at most 1.1 dB (ff_hot, wide range), where the tone current read 2.5% lower than at the mux outputs of the old bench.
 
+Over the eight fixed-seed draws at tt in the wide range the phase error spread 0.653 degrees against 0.662 and the gain error 1.128% against 1.063%. Single draws moved by up to 0.75% of gain error (draw 8, 0.94% against 1.70%) and 0.13 degrees. Commit 4507f81 expands the RF core ahead of the baseband, so the couplers, Gm stages and muxes take other values from the same seed than on the old bench, and draws of the same number are no longer the same devices on both benches. The shaper comes after the same set of devices on both benches, so its draws should be as before, which was not checked.
+
 The carrier estimate (carrier_est_dbc) changed by up to 6 dB in these nominal runs, where the DC at the drains is 0.03 to 0.5% of the tone, tens of nA. Its sign follows the drain currents now, where the old sense sources read them negative. In a mismatch draw the output DC also holds the offset between the DUT's two summer loads, converted by the nominal copies, so the estimate no longer isolates the offset stored ahead of the mixer.
 
 CPU time of one nominal run went from 58 to 74 s on the old bench (ss_cold and ff_hot, and 54 s a draw at tt) to 88 to 129 s, because the run is 16.4 tone periods long against 9.3.
