@@ -1,5 +1,6 @@
-"""Wiring capacitance of the carrier lines and the Gm drains in the extracted RF core, and the
-carrier skew that the spread between the lines gives with the carrier source resistance.
+"""Wiring capacitance of the carrier lines and the Gm drains in the extracted RF core, the
+carrier skew that the spread between the lines gives with the carrier source resistance, and
+the coupling between the I and Q paths.
 
 Usage: python3 layout/rf_caps.py EXTRACTED
 """
@@ -12,6 +13,15 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CARRIERS = ["LO0", "LO90", "LO180", "LO270"]
 DRAINS = ["mip", "min", "mqp", "mqn"]
 MIXER_INPUTS = ["dip", "din", "dqp", "dqn"]
+# I+, I-, Q+ and Q- of each group along the two paths
+PATHS = [
+    ("inputs", ["vi2p", "vi2n", "vq2p", "vq2n"]),
+    ("gates", ["gip", "gin", "gqp", "gqn"]),
+    ("Gm sources", ["xgm_i_sp", "xgm_i_sn", "xgm_q_sp", "xgm_q_sn"]),
+    ("Gm drains", ["mip", "min", "mqp", "mqn"]),
+    ("mixer inputs", ["dip", "din", "dqp", "dqn"]),
+]
+TAILS = ["xgm_i_tail", "xgm_q_tail"]
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
 
 
@@ -38,12 +48,12 @@ def capacitances(path):
 
 
 def source_resistance():
-    """The carrier's series resistance in the pin testbench (rlo0)."""
-    for line in (ROOT / "benches/pins.spice").read_text().splitlines():
+    """The carrier's series resistance in the shared supplies (rlo0)."""
+    for line in (ROOT / "benches/supplies.spice").read_text().splitlines():
         words = line.split()
         if words and words[0].lower() == "rlo0":
             return value(words[3])
-    raise ValueError("benches/pins.spice has no rlo0")
+    raise ValueError("benches/supplies.spice has no rlo0")
 
 
 def main(argv):
@@ -75,7 +85,28 @@ def main(argv):
                     for pair, sign in (((ip, qp), 1), ((in_, qn), 1), ((ip, qn), -1), ((in_, qp), -1)))
         print(f"{name}, differential coupling between the paths {cross * 1e15:.2f} fF")
         print()
+    print_paths(total, pairs)
     return 0
+
+
+def print_paths(total, pairs):
+    """Coupling between the I and Q paths and the balance of each net's capacitance to ground."""
+    def between(first, second):
+        return pairs.get(tuple(sorted((first, second))), 0.0) * 1e15
+
+    print(f"{'group':13} {'differential I/Q (fF)':>22} {'largest I/Q (fF)':>17} {'I-Q to VSS (fF)':>16} "
+          f"{'p-n to VSS (fF)':>16} {'I-Q p-n (fF)':>13}")
+    for name, (ip, in_, qp, qn) in PATHS:
+        # Ip Qp + In Qn - Ip Qn - In Qp, which only a differential signal of one path sees
+        cross = between(ip, qp) + between(in_, qn) - between(ip, qn) - between(in_, qp)
+        largest = max(between(first, second) for first in (ip, in_) for second in (qp, qn))
+        ground = {net: between(net, "VSS") for net in (ip, in_, qp, qn)}
+        i_minus_q = max(abs(ground[ip] - ground[qp]), abs(ground[in_] - ground[qn]))
+        p_minus_n = max(abs(ground[ip] - ground[in_]), abs(ground[qp] - ground[qn]))
+        print(f"{name:13} {cross:22.2f} {largest:17.2f} {i_minus_q:16.2f} {p_minus_n:16.2f} "
+              f"{between(ip, in_) - between(qp, qn):13.2f}")
+    print(f"tails coupled {between(*TAILS):.2f} fF, to VSS I-Q "
+          f"{between(TAILS[0], 'VSS') - between(TAILS[1], 'VSS'):.2f} fF")
 
 
 if __name__ == "__main__":

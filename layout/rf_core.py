@@ -28,19 +28,31 @@ MIXER = [
 ]
 CARRIERS = ["LO0", "LO90", "LO180", "LO270"]
 
-# coupling capacitors, two rows of units (I+ Q+ Q- I- mirrored), a narrow dummy at each end
+# Coupling capacitors, two rows of units with a narrow dummy at each end. Every unit of one path
+# has as many neighbours on the other path's plus side as on its minus side, across the row and
+# between the rows, and each net has exactly one unit next to a dummy.
+I_PLUS, I_MINUS, Q_PLUS, Q_MINUS = "xcoupler_i.xcp", "xcoupler_i.xcn", "xcoupler_q.xcp", "xcoupler_q.xcn"
 ARRAY = [
-    ["xcoupler_i.xcp", "xcoupler_q.xcp", "xcoupler_q.xcn", "xcoupler_i.xcn",
-     "xcoupler_i.xcn", "xcoupler_q.xcn", "xcoupler_q.xcp", "xcoupler_i.xcp"],
-    ["xcoupler_i.xcn", "xcoupler_q.xcn", "xcoupler_q.xcp", "xcoupler_i.xcp",
-     "xcoupler_i.xcp", "xcoupler_q.xcp", "xcoupler_q.xcn", "xcoupler_i.xcn"],
+    [I_PLUS, Q_PLUS, I_MINUS, Q_MINUS, I_MINUS, Q_MINUS, I_PLUS, Q_PLUS],
+    [Q_MINUS, I_PLUS, Q_PLUS, Q_PLUS, I_MINUS, Q_MINUS, I_PLUS, I_MINUS],
 ]
 
-# Tracks under the Gm pairs: gates nearest the row, then sources and the drains last, each path's
-# pair between ground shields (a name after # is another track of the same net). The drain stubs
-# all run to the last drain track, so that every drain crosses every track alike.
-PAIR_TRACKS = ["gip", "gin", "gqn", "gqp", "xgm_i.sp", "xgm_i.sn", "xgm_q.sn", "xgm_q.sp",
-               "VSS", "mip", "min", "VSS#1", "mqn", "mqp", "VSS#2"]
+# tracks by the array, nearest first, each pair between ground shields
+CAP_TRACKS = ["VSS", "vi2p", "vi2n", "VSS#1", "vq2p", "vq2n", "VSS#2", "gip", "gin", "VSS#3",
+              "gqp", "gqn", "VSS#4"]
+
+# Risers in the field, left to right. Three empty slots (None) keep one path's pair away from the
+# other's, because a single ground riser cannot shield both sides of every pair.
+FIELD_RISERS = ["gip", "gin", None, None, None, "gqn", "gqp", None, None, None, "vi2p", "vi2n",
+                None, None, None, "vq2n", "vq2p", None, None, None]
+
+# Tracks under the Gm pairs: gates nearest the row, then sources and the drains last, each pair
+# between ground shields (a name after # is another track of the same net). The stubs of a group
+# all run to its last track, so that every net of the group crosses the same tracks.
+PAIR_TRACKS = ["VSS", "gip", "gin", "VSS#1", "gqp", "gqn", "VSS#2", "xgm_i.sp", "xgm_i.sn", "VSS#3",
+               "xgm_q.sp", "xgm_q.sn", "VSS#4", "mip", "min", "VSS#5", "mqn", "mqp", "VSS#6"]
+GATES = ["gip", "gin", "gqp", "gqn"]
+SOURCES = ["xgm_i.sp", "xgm_i.sn", "xgm_q.sp", "xgm_q.sn"]
 DRAINS = ["mip", "min", "mqn", "mqp"]
 
 # Tracks over the last tier, nearest first: each path's mixer inputs and Gm drains between
@@ -86,6 +98,7 @@ class Bus:
         self.reach = {}
         self.order = []
         self.through = []
+        self.full = False
 
     def nets(self):
         order = {}
@@ -112,6 +125,10 @@ class Bus:
             base = net.split("#")[0]
             xs = [x for x, name, _, _ in self.pins if name == base or base != net]
             xs += [value for value in (risers.get(base), self.reach.get(base)) if value is not None]
+            if self.full:
+                # every track of the bus as long as the longest, for equal capacitance to ground
+                xs += [x for x, _, _, _ in self.pins]
+                xs += [risers[name.split("#")[0]] for name in self.nets() if name.split("#")[0] in risers]
             low, high = min(xs), max(xs)
             middle = (low + high) / 2
             canvas.rect(self.metal, min(low - 0.3, middle - 0.5), y - self.width / 2,
@@ -351,7 +368,8 @@ def place_risers(buses, ports, field, low_x, high_x):
             presence.setdefault(net.split("#")[0], []).append(number)
     cap_nets = sorted({net.split("#")[0] for bus in buses if bus.field for net in bus.nets()})
     cap_nets = [net for net in cap_nets if len(presence[net]) > 1 or net in ports]
-    risers = {net: field + index * RISER_PITCH for index, net in enumerate(cap_nets)}
+    slots = FIELD_RISERS + [net for net in cap_nets if net not in FIELD_RISERS]
+    risers = {net: field + index * RISER_PITCH for index, net in enumerate(slots) if net in cap_nets}
 
     def span(net):
         ys = [y for bus in buses for y in bus.track_ys(net)]
@@ -393,6 +411,9 @@ def main():
     cap_bottom.pins = lower_pins
     size = devices[ARRAY[0][0]]["w"]
     cap_bottom.edge = -2 * size - UNIT_GAP - 1.9
+    for bus in (cap_top, cap_bottom):
+        bus.order = CAP_TRACKS
+        bus.full = True
     buses = [cap_top, cap_bottom]
     rights = [array_right]
 
@@ -417,7 +438,8 @@ def main():
     pairs.pins = gates + others
     pairs.edge = yd - 0.9
     pairs.order = PAIR_TRACKS
-    pairs.through = [DRAINS]
+    pairs.through = [GATES, SOURCES, DRAINS]
+    pairs.full = True
     buses.append(pairs)
     cursor = pairs.edge - pairs.depth()
 
