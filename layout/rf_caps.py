@@ -22,6 +22,8 @@ PATHS = [
     ("mixer inputs", ["dip", "din", "dqp", "dqn"]),
 ]
 TAILS = ["xgm_i_tail", "xgm_q_tail"]
+# nets that hold still during a symbol, which count as ground
+QUIET = ["VSS", "VDDA", "VDDD", "sel", "selb", "en", "gmt", "gmc", "VBGM", "clamp", "clampb"]
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
 
 
@@ -94,19 +96,19 @@ def print_paths(total, pairs):
     def between(first, second):
         return pairs.get(tuple(sorted((first, second))), 0.0) * 1e15
 
-    print(f"{'group':13} {'differential I/Q (fF)':>22} {'largest I/Q (fF)':>17} {'I-Q to VSS (fF)':>16} "
-          f"{'p-n to VSS (fF)':>16} {'I-Q p-n (fF)':>13}")
+    print(f"{'group':13} {'differential I/Q (fF)':>22} {'largest I/Q (fF)':>17} {'I-Q to ground (fF)':>19} "
+          f"{'p-n to ground (fF)':>19} {'I-Q p-n (fF)':>13}")
     for name, (ip, in_, qp, qn) in PATHS:
         # Ip Qp + In Qn - Ip Qn - In Qp, which only a differential signal of one path sees
         cross = between(ip, qp) + between(in_, qn) - between(ip, qn) - between(in_, qp)
         largest = max(between(first, second) for first in (ip, in_) for second in (qp, qn))
-        ground = {net: between(net, "VSS") for net in (ip, in_, qp, qn)}
+        ground = {net: sum(between(net, supply) for supply in QUIET) for net in (ip, in_, qp, qn)}
         i_minus_q = max(abs(ground[ip] - ground[qp]), abs(ground[in_] - ground[qn]))
         p_minus_n = max(abs(ground[ip] - ground[in_]), abs(ground[qp] - ground[qn]))
-        print(f"{name:13} {cross:22.2f} {largest:17.2f} {i_minus_q:16.2f} {p_minus_n:16.2f} "
+        print(f"{name:13} {cross:22.2f} {largest:17.2f} {i_minus_q:19.2f} {p_minus_n:19.2f} "
               f"{between(ip, in_) - between(qp, qn):13.2f}")
-    print(f"tails coupled {between(*TAILS):.2f} fF, to VSS I-Q "
-          f"{between(TAILS[0], 'VSS') - between(TAILS[1], 'VSS'):.2f} fF")
+    tails = [sum(between(net, supply) for supply in QUIET) for net in TAILS]
+    print(f"tails coupled {between(*TAILS):.2f} fF, to ground I-Q {tails[0] - tails[1]:.2f} fF")
 
 
 if __name__ == "__main__":

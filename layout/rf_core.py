@@ -41,10 +41,9 @@ ARRAY = [
 CAP_TRACKS = ["VSS", "vi2p", "vi2n", "VSS#1", "vq2p", "vq2n", "VSS#2", "gip", "gin", "VSS#3",
               "gqp", "gqn", "VSS#4"]
 
-# Risers in the field, left to right. Three empty slots (None) keep one path's pair away from the
-# other's, because a single ground riser cannot shield both sides of every pair.
-FIELD_RISERS = ["gip", "gin", None, None, None, "gqn", "gqp", None, None, None, "vi2p", "vi2n",
-                None, None, None, "vq2n", "vq2p", None, None, None]
+# Risers in the field, left to right, the ground riser between the paths and the Q side mirrored
+# (None is an empty slot)
+FIELD_RISERS = ["vi2p", "vi2n", "gip", "gin", None, "VSS", None, "gqn", "gqp", "vq2n", "vq2p", None]
 
 # Tracks under the Gm pairs: gates nearest the row, then sources and the drains last, each pair
 # between ground shields (a name after # is another track of the same net). The stubs of a group
@@ -58,7 +57,11 @@ DRAINS = ["mip", "min", "mqn", "mqp"]
 # Tracks over the last tier, nearest first: each path's mixer inputs and Gm drains between
 # ground tracks. Their stubs run on to the last track of their kind, so that every mixer input
 # crosses the same tracks, and so does every drain.
-UPPER_TRACKS = ["dip", "din", "VSS", "dqn", "dqp", "VSS#1", "mip", "min", "VSS#2", "mqn", "mqp", "VSS#3"]
+UPPER_TRACKS = ["dip", "din", "VSS", "dqn", "dqp", "VSS#1", "mip", "min", "VSS#2", "mqn", "mqp", "VSS#3",
+                "gip", "gin", "VSS#4", "gqn", "gqp", "VSS#5"]
+
+# tracks under the resistors, nearest first
+NEAR_TRACKS = ["VSS", "xgm_i.sp", "xgm_i.sn", "xgm_i.tail", "xgm_q.tail", "xgm_q.sn", "xgm_q.sp", "VSS#1"]
 
 # geometry (um)
 TRACK_W = 0.34
@@ -483,6 +486,7 @@ def main():
         near.pins += found
         x = right + GROUP_GAP
     near.edge = yd - 0.9
+    near.order = NEAR_TRACKS
     rights.append(right)
 
     # Carrier lines: the four tracks have the same length and a VSS shield on each side, and
