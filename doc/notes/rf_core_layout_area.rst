@@ -25,6 +25,9 @@ The plan gives the whole transmitter 0.1 mm2, and the shaper core takes 79,639 u
    * - the last tier's pins routed up where they can (commit ebf0cb9)
      - 216.4 x 123.2
      - 26,648
+   * - VSS shields and balanced orders between the I and Q paths (commit 9f53140)
+     - 218.2 x 133.2
+     - 29,059
 
 Cause
 -----
@@ -49,3 +52,6 @@ near 0.106 mm2. The Gm pair row and the multiplexer carry signals, so they were 
 bottom plates carry the shaper outputs). The last tier (mixer, multiplexer and the small devices, with two buses
 and the carrier lines) is about 50 um high and is the next place to save, for example with tracks on met1 and
 met3 together as in the shaper core.
+
+The shields and balanced track orders that keep the I and Q paths apart (see the note on the coupling between
+the paths) added ten tracks and the field's empty slots, and the core is now 29,059 um2.
