@@ -79,7 +79,8 @@ layout-plot: build/gds/shaper.gds layout/plot_shaper.py
 rf-plot: build/gds/rf_core.gds layout/plot_shaper.py
 	$(PYTHON) layout/plot_shaper.py 1200 900 build/gds/rf_core.gds doc/rf_core_layout.png
 
-# capacitance of the carrier lines and the Gm drains in the extracted RF core, and the carrier skew
+# capacitance of the carrier lines and the Gm drains in the extracted RF core, the carrier skew and the
+# coupling between the I and Q paths
 rf-caps: build/merged/rf_core.spice
 	$(PYTHON) layout/rf_caps.py build/extracted/rf_core.spice
 
