@@ -44,6 +44,13 @@ class Canvas:
         trans = db.Trans(round(snap(x) * 1000), round(snap(y) * 1000))
         self.cell.shapes(self.index[layer]).insert(db.Text(string, trans))
 
+    def write(self, path):
+        """Write the GDS and print the cell's size."""
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+        box = self.cell.dbbox()
+        print(f"{path.relative_to(ROOT)}: {box.width():.1f} x {box.height():.1f} um, {box.area():.0f} um2")
+
 
 # schematic
 
@@ -240,3 +247,18 @@ def row_length(fingers, sd=SD):
         length += sd + sum(finger["l"] + sd for finger in part["fingers"])
     return length
 
+
+def stub(canvas, x, start, y, layer, metal):
+    """A pin's riser from start to its track at y on metal, with the via onto the track; layer is the riser's metal."""
+    if metal == "met1":
+        canvas.rect("met2", x - 0.13, start, x + 0.13, y)
+        canvas.rect("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        canvas.square("via1", x, y, 0.15)
+    elif layer == "met2":
+        canvas.rect("met2", x - 0.13, start, x + 0.13, y)
+        canvas.rect("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+        canvas.square("via2", x, y, 0.2)
+    else:
+        canvas.rect("met4", x - 0.2, start, x + 0.2, y)
+        canvas.rect("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        canvas.square("via3", x, y, 0.2)

@@ -1,4 +1,4 @@
-from drawing import ROOT, SD, Canvas, Row, draw_row, finger_list, flatten, interleave, read_subckts
+from drawing import ROOT, SD, Canvas, Row, draw_row, finger_list, flatten, interleave, read_subckts, stub
 
 SCHEMATICS = ["spice/rf_core.spice", "spice/coupler.spice", "spice/gm.spice", "spice/mux.spice",
               "spice/mixer.spice", "spice/summer.spice"]
@@ -144,21 +144,6 @@ class Bus:
                     far = max((self.track_y(name) for name in group), key=lambda level: abs(level - self.edge))
                     canvas.rect("met2", x - 0.13, y, x + 0.13, far)
                     canvas.rect("met2", x - 0.14, far - 0.185, x + 0.14, far + 0.185)
-
-
-def stub(canvas, x, start, y, layer, metal):
-    if metal == "met1":
-        canvas.rect("met2", x - 0.13, start, x + 0.13, y)
-        canvas.rect("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-        canvas.square("via1", x, y, 0.15)
-    elif layer == "met2":
-        canvas.rect("met2", x - 0.13, start, x + 0.13, y)
-        canvas.rect("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
-        canvas.square("via2", x, y, 0.2)
-    else:
-        canvas.rect("met4", x - 0.2, start, x + 0.2, y)
-        canvas.rect("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        canvas.square("via3", x, y, 0.2)
 
 
 def split(pins, yd):
@@ -544,10 +529,7 @@ def main():
     if missing:
         raise ValueError(f"ports without a pin: {missing}")
 
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    canvas.layout.write(str(OUTPUT))
-    box = canvas.cell.dbbox()
-    print(f"{OUTPUT.relative_to(ROOT)}: {box.width():.1f} x {box.height():.1f} um, {box.area():.0f} um2")
+    canvas.write(OUTPUT)
 
 
 if __name__ == "__main__":

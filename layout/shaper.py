@@ -1,4 +1,4 @@
-from drawing import ROOT, Canvas, Row, draw_row, finger_list, flatten, interleave, read_subckts, row_length, snap
+from drawing import ROOT, Canvas, Row, draw_row, finger_list, flatten, interleave, read_subckts, row_length, snap, stub
 
 SCHEMATICS = ["spice/shaper.spice", "spice/shaper_path.spice", "spice/ota_fc.spice", "spice/capbank.spice"]
 OUTPUT = ROOT / "build/gds/shaper.gds"
@@ -157,18 +157,7 @@ class Channel:
             half = WIDTH[layer] / 2
             canvas.rect(layer, min(low - 0.3, middle - 0.5), y - half, max(high + 0.3, middle + 0.5), y + half)
         for x, net, start in self.pins:
-            y = self.track_y(net)
-            if self.tracks[net][0] == "met1":
-                canvas.rect("met2", x - 0.13, y - 0.16, x + 0.13, start)
-                canvas.square("via1", x, y, 0.15)
-            elif self.stub_layer == "met2":
-                canvas.rect("met2", x - 0.13, y, x + 0.13, start)
-                canvas.rect("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
-                canvas.square("via2", x, y, 0.2)
-            else:
-                canvas.rect("met4", x - 0.2, y, x + 0.2, start)
-                canvas.rect("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-                canvas.square("via3", x, y, 0.2)
+            stub(canvas, x, start, self.track_y(net), self.stub_layer, self.tracks[net][0])
 
 
 # capacitor array
@@ -555,10 +544,7 @@ def main():
             canvas.rect(f"{metal}_pin", x - width / 2, high - 0.2, x + width / 2, high + 0.2)
             canvas.text(f"{metal}_label", x, high, net)
 
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    canvas.layout.write(str(OUTPUT))
-    box = canvas.cell.dbbox()
-    print(f"{OUTPUT.relative_to(ROOT)}: {box.width():.1f} x {box.height():.1f} um, {box.area():.0f} um2")
+    canvas.write(OUTPUT)
 
 
 if __name__ == "__main__":
