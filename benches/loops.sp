@@ -29,11 +29,13 @@ bibias 0 ibias i={10u*(temper + 273.15)/300.15}
 xbias vdda 0 ibias en enb rng rngb vcm vbgm ish_i ish_q isq_i isq_q gmt gmc bias
 .ends
 
-* next-stage estimate (wire, coupling cap into the gm gate)
+* next-stage estimate from the extracted RF core (make rf-caps and the merged netlist): the input
+* net's own 0.09 pF to ground, the 4 pF coupler with 0.22 pF of wiring beside it, and the Gm pair's
+* 0.36 pF of gate with 0.21 pF of gate wiring to ground and to the pair's drain and source
 .subckt nextstage in
-cwire in 0 0.3p
-ccouple in gate 1p
-cgate gate 0 0.15p
+cwire in 0 0.09p
+ccouple in gate 4.22p
+cgate gate 0 0.57p
 rgate gate 0 1g
 .ends
 

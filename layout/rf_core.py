@@ -37,18 +37,24 @@ ARRAY = [
     [Q_MINUS, I_PLUS, Q_PLUS, Q_PLUS, I_MINUS, Q_MINUS, I_PLUS, I_MINUS],
 ]
 
-# tracks by the array, nearest first, each pair between ground shields
-CAP_TRACKS = ["VSS", "vi2p", "vi2n", "VSS#1", "vq2p", "vq2n", "VSS#2", "gip", "gin", "VSS#3",
-              "gqp", "gqn", "VSS#4"]
+# Tracks by the array, nearest first. The gate nets load the shaper's V2 through the coupler almost
+# fully, and a capacitor between p and n counts twice, so each gate track lies between its own
+# input track, which only adds to the coupler, and a ground shield, and no p track lies beside an
+# n track. The lower bus swaps p and n, so that the couplings across the shield between the paths
+# cancel.
+CAP_TRACKS = ["VSS", "vi2p", "gip", "VSS#1", "gin", "vi2n", "VSS#2", "vq2n", "gqn", "VSS#3", "gqp", "vq2p",
+              "VSS#4"]
+CAP_TRACKS_LOWER = ["VSS", "vi2n", "gin", "VSS#1", "gip", "vi2p", "VSS#2", "vq2n", "gqn", "VSS#3", "gqp",
+                    "vq2p", "VSS#4"]
 
-# Risers in the field, left to right, the ground riser between the paths and the Q side mirrored
-# (None is an empty slot)
-FIELD_RISERS = ["vi2p", "vi2n", "gip", "gin", None, "VSS", None, "gqn", "gqp", "vq2n", "vq2p", None]
+# Risers in the field, left to right, each gate beside its own input, the ground riser between the
+# paths and the Q side mirrored (None is an empty slot)
+FIELD_RISERS = ["vi2p", "gip", None, "gin", "vi2n", None, "VSS", None, "vq2n", "gqn", None, "gqp", "vq2p", None]
 
-# Tracks under the Gm pairs: gates nearest the row, then sources and the drains last, each pair
-# between ground shields (a name after # is another track of the same net). The stubs of a group
+# Tracks under the Gm pairs: gates nearest the row, each between ground shields, then sources and
+# the drains last, each pair between ground shields (a name after # is another track of the same net). The stubs of a group
 # all run to its last track, so that every net of the group crosses the same tracks.
-PAIR_TRACKS = ["VSS", "gip", "gin", "VSS#1", "gqp", "gqn", "VSS#2", "xgm_i.sp", "xgm_i.sn", "VSS#3",
+PAIR_TRACKS = ["VSS", "gip", "VSS#7", "gin", "VSS#1", "gqp", "VSS#8", "gqn", "VSS#2", "xgm_i.sp", "xgm_i.sn", "VSS#3",
                "xgm_q.sp", "xgm_q.sn", "VSS#4", "mip", "min", "VSS#5", "mqn", "mqp", "VSS#6"]
 GATES = ["gip", "gin", "gqp", "gqn"]
 SOURCES = ["xgm_i.sp", "xgm_i.sn", "xgm_q.sp", "xgm_q.sn"]
@@ -58,7 +64,7 @@ DRAINS = ["mip", "min", "mqn", "mqp"]
 # ground tracks. Their stubs run on to the last track of their kind, so that every mixer input
 # crosses the same tracks, and so does every drain.
 UPPER_TRACKS = ["dip", "din", "VSS", "dqn", "dqp", "VSS#1", "mip", "min", "VSS#2", "mqn", "mqp", "VSS#3",
-                "gip", "gin", "VSS#4", "gqn", "gqp", "VSS#5"]
+                "gip", "VSS#6", "gin", "VSS#4", "gqn", "VSS#7", "gqp", "VSS#5"]
 
 # tracks under the resistors, nearest first
 NEAR_TRACKS = ["VSS", "xgm_i.sp", "xgm_i.sn", "xgm_i.tail", "xgm_q.tail", "xgm_q.sn", "xgm_q.sp", "VSS#1"]
@@ -399,8 +405,9 @@ def main():
     cap_bottom.pins = lower_pins
     size = devices[ARRAY[0][0]]["w"]
     cap_bottom.edge = -2 * size - UNIT_GAP - 1.9
+    cap_top.order = CAP_TRACKS
+    cap_bottom.order = CAP_TRACKS_LOWER
     for bus in (cap_top, cap_bottom):
-        bus.order = CAP_TRACKS
         bus.full = True
     buses = [cap_top, cap_bottom]
     rights = [array_right]

@@ -29,28 +29,29 @@ def subcircuits(text):
 
 
 def expand(deck, netlist_cells=frozenset(), root=ROOT):
-    """The deck's lines with every include read in, except files whose subcircuits the netlist
-    already holds; $ROOT becomes the project's root."""
+    """The deck's lines with every include read in, nested ones too, except files whose subcircuits
+    the netlist already holds; $ROOT becomes the project's root."""
     deck = Path(deck).resolve()
+    return expand_lines(deck.read_text().splitlines()[1:], deck, netlist_cells, root)
+
+
+def expand_lines(text_lines, source, netlist_cells, root):
+    """Lines of one file with its includes read in, each resolved beside the file that names it."""
     lines = []
-    for line in deck.read_text().splitlines()[1:]:
+    for line in text_lines:
         match = INCLUDE.match(line)
         if not match:
             lines.append(line.replace("$ROOT", str(root)))
             continue
-        path = (deck.parent / match.group(1)).resolve()
+        path = (source.parent / match.group(1)).resolve()
         if not path.is_file():
-            raise RunError(f"{deck.name} includes {match.group(1)}, which does not exist")
+            raise RunError(f"{source.name} includes {match.group(1)}, which does not exist")
         text = path.read_text()
         cells = subcircuits(text)
         if cells and cells <= netlist_cells:
             continue
-        lines += expand_text(text, root)
+        lines += expand_lines(text.splitlines(), path, netlist_cells, root)
     return lines
-
-
-def expand_text(text, root=ROOT):
-    return [line.replace("$ROOT", str(root)) for line in text.splitlines()]
 
 
 def assemble(deck, header=None, netlist=None, params=None, extra="", root=ROOT):

@@ -64,14 +64,16 @@ xpbsq isq_q kg bs VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.2
 
 * every mirror device is a w=1 unit with m, because a w=1 pfet_01v8 carries about 30% more
 * current per width than a w=4 one at the same vsg
-* ish outputs, one unit always on and three units for the wide range (0.5 uA a unit)
+* ish outputs, one unit always on and five units for the wide range (0.5 uA a unit). Five, not
+* three: the drawn RF core loads each V2 with about 0.3 pF more than the schematic coupler did, and the
+* higher OTA current puts the wide-range f0 back (Gm drain current 9.0 against 11.8 uA at ss_cold)
 xpia cia vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpib bia vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpib bia vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsia cia rngb bia VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcia ish_i vbpc cia VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xpqa cqa vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpqb bqa vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpqb bqa vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsqa cqa rngb bqa VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcqa ish_q vbpc cqa VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

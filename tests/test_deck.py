@@ -21,6 +21,16 @@ def test_assemble_drops_netlist_cells_and_keeps_the_rest(tmp_path):
     assert [line for line in lines if line.strip() == ".end"] == [".end"]
 
 
+def test_nested_include_resolves_beside_its_file(tmp_path):
+    (tmp_path / "benches" / "model").mkdir(parents=True)
+    (tmp_path / "benches" / "supplies.spice").write_text("vdda vdda 0 1.8\n")
+    (tmp_path / "benches" / "pins.spice").write_text(".include supplies.spice\nvddd vddd 0 1.8\n")
+    (tmp_path / "benches" / "model" / "fit.sp").write_text("title\n.include ../pins.spice\n.end\n")
+    lines = deck.assemble(tmp_path / "benches" / "model" / "fit.sp", root=tmp_path).splitlines()
+    assert "vdda vdda 0 1.8" in lines
+    assert not [line for line in lines if line.lower().startswith(".include")]
+
+
 def test_missing_include_fails(tmp_path):
     (tmp_path / "bench.sp").write_text("title\n.include nothing.spice\n.end\n")
     with pytest.raises(deck.RunError):

@@ -28,6 +28,9 @@ The plan gives the whole transmitter 0.1 mm2, and the shaper core takes 79,639 u
    * - VSS shields and balanced orders between the I and Q paths (commit 9f53140)
      - 218.2 x 133.2
      - 29,059
+   * - a shield between the p and n track of every gate pair (design note on the output amplitude with the drawn RF core)
+     - 219.8 x 135.7
+     - 29,834
 
 Cause
 -----
@@ -54,4 +57,5 @@ and the carrier lines) is about 50 um high and is the next place to save, for ex
 met3 together as in the shaper core.
 
 The shields and balanced track orders that keep the I and Q paths apart (see the note on the coupling between
-the paths) added ten tracks and the field's empty slots, and the core is now 29,059 um2.
+the paths) added ten tracks and the field's empty slots (29,059 um2), and the shields between the p and n gate tracks
+that keep V2's load down four more tracks and two slots (29,834 um2).

@@ -200,10 +200,10 @@ nets, every metal covered).
 | Part | Area (um2) | Budget |
 |---|---|---|
 | shaper core, drawn | 79,639 (335.0 x 237.7 um) | 60,000 |
-| RF core, drawn | 29,059 (218.2 x 133.2 um) | |
+| RF core, drawn | 29,834 (219.8 x 135.7 um) | |
 | logic, routed die of `make ctrl-flow` | 2,500 (50 x 50 um) | |
 | bias and input buffers | not drawn (1,045 um2 of gate area) | |
-| whole IP, drawn parts | 111,198 | 100,000 |
+| whole IP, drawn parts | 111,973 | 100,000 |
 
 The shaper was not shrunk. Its capacitor array takes 29,400 um2 (21,558 um2 of MIM plate) and its transistor rows
 31,600 um2 around 2,760 um2 of diffusion. Letting the idle steer sinks fill gaps in other rows saved 4,074 um2 but
