@@ -210,7 +210,10 @@ Results
 -------
 
 The figures below are from the clean-clone CI run of commit 918d178, which ran ``signoff run`` on both
-configurations and ended SIGNOFF PASS for both. The source column says what was simulated:
+configurations and ended SIGNOFF PASS for both, with the RF core as schematic. The RF core has since been drawn
+and extracted and the wide-range OTA bias raised; the clean-clone CI run of commit ec7ce43 with both cores
+extracted gives every row in the README's results table and the main ones in the section on the drawn RF core
+below, and this table was not regenerated from it. The source column says what was simulated:
 
 - extracted core: the shaper as Magic's capacitance extraction with its fingers merged, every other block as a
   transistor schematic, and the logic in Icarus
@@ -515,6 +518,56 @@ The eight mismatch samples read 39.7, 43.4, 39.4, 36.1, 35.7, 35.9, 41.4 and 43.
 
 The drawn core passes DRC in KLayout's and Magic's decks with no error, and LVS matches. Its area is 79,639 um2.
 
+Drawn RF core
+~~~~~~~~~~~~~
+
+The RF core (both couplers, Gm stages and multiplexers, the mixer and the summer) is drawn by ``layout/rf_core.py``
+in 219.8 x 135.7 um (29,834 um2). In the clean-clone CI run of commit ec7ce43 it passes DRC in KLayout's and
+Magic's decks, LVS matches, its LEF abstract is checked, and both planted faults are caught. Its own bench feeds
+the extracted core with quadrature sines at fc/64 through the shaper's output impedance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (RF core extracted, CI run of commit ec7ce43)
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - rf_sideband, rf_sideband_plan (dBc)
+     - 55.6
+     - 53.7
+     - 55.3
+     - 30, and the plan's 45
+   * - sideband_wide, whole circuit (dBc)
+     - 54.7
+     - 50.1
+     - 54.6
+     - 30
+   * - carrier_feedthrough, whole circuit (dBc)
+     - -39.9
+     - -41.0
+     - -39.0
+     - -20
+   * - amplitude, whole circuit (mV)
+     - 16.4
+     - 10.7
+     - 24.7
+     - 10
+
+``make rf-caps`` prints 15.71, 16.40, 16.38 and 14.95 fF on the carrier lines LO0 to LO270, a spread that gives
+0.288 ps of skew with 200 ohm (0.043 deg at 416 MHz), and 186.2, 178.5, 186.3 and 184.0 fF on the Gm drains
+mip, min, mqp and mqn. The first extracted core lost a third of the output, because its gate and input wiring
+loaded V2; a ground shield between the p and n gate tracks and five wide-range ish units instead of three put it
+back (design note on the output amplitude with the drawn RF core). The design note on the whole-circuit figures
+with the drawn RF core sets the sideband, carrier and mismatch runs against those with the schematic core.
+
+.. figure:: rf_core_layout.png
+
+   The drawn RF core of commit ec7ce43: the coupling capacitors on top, the Gm tails under them, the Gm pairs, and
+   the last tier with the mixer in its deep n-well, the multiplexers, the coupler wells, the summer and the
+   degeneration resistors.
+
 Plots
 -----
 
@@ -683,4 +736,10 @@ These items of the specification and the plan are open. Each stands in the pendi
   not solve.
 - KLU is not used (see Cost), and CI misses its 30-minute aim on eight cores and, by its CPU total, the 120 minutes
   that a two-core machine allows.
-- The RF core is not drawn yet.
+- The RF core is drawn, but the drawn parts of the IP take 111,973 um2 against the plan's 0.1 mm2.
+- At ff_hot the mixer switch drive falls to 109 mV at the tone peak in the narrow range against the plan's 0.2 V
+  (mean 255 mV).
+- The figures of this list that name commit 918d178 are from before the RF core was extracted; the README's
+  results table and pending list hold the figures of commit ec7ce43 (ripple_spurs -39.6, -39.0 and -39.9 dBc,
+  amplitude 10.7 mV at ss_cold, floor -63.1 to -62.8 dBc, CI 69.1 min of wall time and 499.9 CPU-min).
+- The crossings were not run again with the RF core extracted.

@@ -197,8 +197,8 @@ A row of the pending list is named where that run does not exist yet or its figu
      - Every corner had VDDD equal to VDDA, while the pin table lets VDDD sit 0.1 V lower. At ff_hot that leaves the
        mixer switches about 0.07 V of drive.
      - every row unverified at a legal operating point
-     - The locked ff_hot corner sets VDDD = 1.88 V, and the summer gives 0.2 V of switch drive there.
-     - Every row at ff_hot; the switch drive printed by shaper_narrow (328 mV of switch drive at ff_hot in the CI run of commit 918d178).
+     - The locked ff_hot corner sets VDDD = 1.88 V, and the summer's size was set for 0.2 V of switch drive there.
+     - Every row at ff_hot; the switch drive printed by shaper_narrow (255 mV mean and 109 mV at the tone peak in the narrow range at ff_hot, both cores extracted, in the CI run of commit ec7ce43; the lowest value is in the pending list).
    * - 26
      - VCM was a bare divider of VDDA, and the OTA tails sat near the edge of saturation at ss_cold, so the supply
        ripple reached every OTA's current in both paths alike.
@@ -250,4 +250,5 @@ A row of the pending list is named where that run does not exist yet or its figu
      - the drawn RF core's row would miss what it is drawn to catch
      - The locked row keeps 30 dBc, an own row holds 45 dBc, and the test tone sits at fc/64.
      - ``rf_sideband`` and ``rf_sideband_plan`` on the extracted RF core (``signoff/rf_core.toml``, bench
-       ``rf_core``, 64 carrier periods a record, about 80 s a corner).
+       ``rf_core``, 64 carrier periods a record, about 80 s a corner; 55.6, 53.7 and 55.3 dBc in the CI run
+       of commit ec7ce43).

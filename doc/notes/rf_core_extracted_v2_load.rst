@@ -59,4 +59,35 @@ Fix
   narrow (``signoff sim`` runs on the working tree after commit 1a840dc).
 
 The RF core bench on the new layout read 55.6, 53.7 and 55.3 dBc of sideband suppression at tt, ss_cold and ff_hot
-(57.6, 55.0 and 56.9 before). The whole-circuit figures after the fix are in the figures note for the drawn RF core.
+(57.6, 55.0 and 56.9 before). tx_wide runs of commit ec7ce43 (``signoff sim``, one corner each, with and without ripple) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - amplitude (mV)
+     - 16.36
+     - 10.71
+     - 24.74
+   * - sideband (dBc)
+     - 54.7
+     - 50.1
+     - 54.6
+   * - carrier (dBc)
+     - -39.9
+     - -41.0
+     - -39.0
+   * - ripple spur (dBc)
+     - -39.6
+     - -39.0
+     - -39.9
+   * - VDDA power (mW)
+     - 0.824
+     - 0.614
+     - 1.097
+
+The amplitude row holds at ss_cold with 0.7 mV to spare, against 1.2 mV with the RF core as schematic. The six
+ish units add 0.06 mW at tt. The whole set of rows is in the CI run that the README's results table names.

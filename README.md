@@ -22,11 +22,11 @@ range at 81.25 kHz for 300 kHz channels. Nothing is trimmed.
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit 918d178 (`signoff run` of both configurations),
-which ended SIGNOFF PASS for both.
-In every bench of `signoff/mudtone.toml` the shaper is the extracted core (Magic's capacitance extraction with its
-fingers merged, `build/merged/shaper.spice`) and every other block is a schematic, all as transistors, with the
-logic in Icarus. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and
+The figures below are from the clean-clone CI run of commit ec7ce43 (`signoff run` of the three configurations),
+which ended SIGNOFF PASS for all three.
+In every bench of `signoff/mudtone.toml` the shaper and the RF core are the extracted cores (Magic's capacitance
+extraction with their fingers merged, `build/merged/shaper.spice` and `build/merged/rf_core.spice`), and the bias
+block, the input buffers and the rest are schematics, all as transistors, with the logic in Icarus. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and
 ff_hot (ff, VDDA 1.98 V, VDDD 1.88 V, 85 C, low). Where a row names both symbols, tx_wide carries them in one run
 and the row takes the worse; the figures for DATA = 0 and DATA = 1 follow in brackets. The datasheet
 (`doc/datasheet.rst`) holds the same table with the source and run of every figure, the plots and the known limits.
@@ -34,24 +34,24 @@ and the row takes the worse; the figures for DATA = 0 and DATA = 1 follow in bra
 | Row | Limit | tt | ss_cold | ff_hot | Met |
 |---|---|---|---|---|---|
 | function_tt, function (tone_ok) | 1 | 1 | 1 | 1 | yes |
-| sideband_wide (dBc, extracted core) | at least 30 | 44.5 (44.5, 45.6) | 43.9 (43.9, 45.1) | 46.2 (46.2, 48.9) | yes |
-| sideband_mismatch (dBc, worst of 8 samples, extracted core) | at least 26 | 35.7 | | | yes |
-| narrow_suppression (dB, extracted core) | at least 30 | 67.7 | 72.4 | 64.3 | yes |
-| spur_3fm (dBc) | at most -24 | -33.0 | -32.0 | -33.8 | yes |
-| spur_3fm_narrow (dBc) | at most -24 | -32.7 | -31.3 | -33.3 | yes |
-| ripple_spurs (dBc, 20 mV at 812.5 kHz) | at most -30 | -38.3 | -40.8 | -39.4 | yes |
-| amplitude (mV peak differential) | at least 10 | 18.4 | 11.2 | 30.5 | yes, 1.2 mV to spare at ss_cold |
-| power (mW, VDDA, wide) | at most 1.0 at tt | 0.763 | 0.562 | 1.014 | yes (tt only) |
-| carrier_feedthrough (dBc, both symbols) | at most -20 | -43.6 | -41.5 | -42.3 | yes |
-| carrier_feedthrough_mismatch (dBc, worst of 8 samples) | at most -20 | -24.1 | | | yes |
-| biquad_stability (deg, wide / narrow) | at least 30 | 38.2 / 38.8 | 37.8 / 38.9 | 38.6 / 38.8 | yes |
-| cmfb_stability (deg, worst loop, wide / narrow) | at least 45 | 49.1 / 47.0 | 57.4 / 46.8 | 47.3 / 46.8 | yes |
-| startup (tone periods, worst node against its value at READY, wide / narrow) | at most 2 | 1.14 / 0.50 | 1.23 / 0.52 | 1.05 / 0.11 | yes |
-| powerdown_hold (mV above VDDA, ENABLE low) | at most 400 | 301 | 262 | 327 | yes |
-| iq_phase_sigma_wide (deg, 8 samples, carrier static) | at most 1.0 | 0.66 | | | yes |
-| iq_gain_sigma_wide (%, 8 samples, carrier static) | at most 1.7 | 1.06 | | | yes |
-| sideband_stretch (dBc, stretch) | at least 40 at tt | 44.5 | | | yes |
-| model_agreement (dB, model against transistors, worst of 3 samples) | at most 3 | 1.83 (0.16, 1.83, 0.47) | | | yes |
+| sideband_wide (dBc, both cores extracted) | at least 30 | 54.7 (54.7, 59.0) | 50.1 (50.1, 56.4) | 54.6 (54.6, 67.7) | yes |
+| sideband_mismatch (dBc, worst of 8 samples, both cores extracted) | at least 26 | 39.8 | | | yes |
+| narrow_suppression (dB, both cores extracted) | at least 30 | 68.5 | 71.2 | 64.8 | yes |
+| spur_3fm (dBc) | at most -24 | -32.1 | -32.2 | -31.2 | yes |
+| spur_3fm_narrow (dBc) | at most -24 | -32.3 | -31.1 | -32.7 | yes |
+| ripple_spurs (dBc, 20 mV at 812.5 kHz) | at most -30 | -39.6 | -39.0 | -39.9 | yes |
+| amplitude (mV peak differential) | at least 10 | 16.4 | 10.7 | 24.7 | yes, 0.7 mV to spare at ss_cold |
+| power (mW, VDDA, wide) | at most 1.0 at tt | 0.824 | 0.614 | 1.096 | yes (tt only) |
+| carrier_feedthrough (dBc, both symbols) | at most -20 | -39.9 | -41.0 | -39.0 | yes |
+| carrier_feedthrough_mismatch (dBc, worst of 8 samples) | at most -20 | -24.2 | | | yes |
+| biquad_stability (deg, wide / narrow) | at least 30 | 39.8 / 38.9 | 39.3 / 39.0 | 40.3 / 39.0 | yes |
+| cmfb_stability (deg, worst loop, wide / narrow) | at least 45 | 55.9 / 47.0 | 69.4 / 46.8 | 50.7 / 46.8 | yes |
+| startup (tone periods, worst node against its value at READY, wide / narrow) | at most 2 | 1.45 / 0.50 | 1.61 / 0.52 | 1.31 / 0.50 | yes |
+| powerdown_hold (mV above VDDA, ENABLE low) | at most 400 | 241 | 209 | 265 | yes |
+| iq_phase_sigma_wide (deg, 8 samples, carrier static) | at most 1.0 | 0.51 | | | yes |
+| iq_gain_sigma_wide (%, 8 samples, carrier static) | at most 1.7 | 1.01 | | | yes |
+| sideband_stretch (dBc, stretch) | at least 40 at tt | 54.7 | | | yes |
+| model_agreement (dB, model against transistors, worst of 3 samples) | at most 3 | 2.81 (1.21, 2.81, 1.64) | | | yes, 0.19 dB to spare |
 | model_yield (%, 1,000 model draws reaching 30 dBc, stretch) | at least 99 | 100.0 | | | yes |
 
 The logic's rows come from the same run. The flow times the routed logic at its own slow and fast corners, and
@@ -67,36 +67,44 @@ commit 4a160a2, which printed the same worst figures.
 | ctrl_route_violations (routing DRC, KLayout DRC of the final GDS and antenna) | 0 | 0 | | | yes |
 
 With the planted fault that inverts the data bit into sel, the same bench fails, and the faults check of that run
-caught all three planted faults.
+caught both planted faults of that configuration; the RF core's two planted faults are caught in
+`signoff/rf_core.toml`.
 
 Figures that no row holds, from the same run:
 
 | Figure | tt | ss_cold | ff_hot | Budget |
 |---|---|---|---|---|
-| f0/fm (loops, wide / narrow, extracted core) | 0.790 / 0.842 | 0.721 / 0.687 | 0.853 / 1.002 | 0.8 to 1.2 of the nominal 0.875 |
-| floor_dbc (half-integer bins, worse symbol) | -58.3 | -48.4 | -64.6 | -65 or lower |
-| sideband of the first tone period after the swap (dBc) | 46.0 | 45.5 | 49.0 | none |
-| carrier of the first tone period after the swap (dBc) | -43.3 | -41.2 | -42.0 | none |
-| mixer switch drive (mV, VDDD - V(OUT) - VT, shaper_narrow) | 465 | 498 | 328 | 200 or more |
+| f0/fm (loops, wide / narrow, extracted shaper, the RF core's extracted load as an estimate) | 0.939 / 0.839 | 0.856 / 0.685 | 1.000 / 0.999 | 0.8 to 1.2 of the nominal 0.875 |
+| floor_dbc (half-integer bins, worse symbol) | -63.1 | -62.8 | -63.6 | -65 or lower |
+| sideband of the first tone period after the swap (dBc) | 58.4 | 57.7 | 65.0 | none |
+| carrier of the first tone period after the swap (dBc) | -41.2 | -44.1 | -39.8 | none |
+| mixer switch drive (mV, VDDD - V(OUT) - VT, shaper_narrow, mean / lowest over the tone) | 340 / 254 | 354 / 310 | 255 / 109 | 200 or more |
 
-The carrier reads -41.5 to -43.6 dBc at the corners. Over the eight mismatch samples it reads -37.2, -36.6, -24.1,
--35.5, -31.4, -32.3, -29.2 and -44.3 dBc (worse symbol), and the two symbols of a draw agree within 4.5 dB, because
-the swap follows the Gm stages. The carrier of a draw is the offset of its Gm pair, which the longer pair
-(w=2.4 l=0.7) and the 4 pF coupler lowered by 3 dB against the gate swing. The mismatch draws depend on the device
-list, so the draws of this netlist are not those of the run before, in which the worst of eight read -17.2 dBc. The
-eight samples read 39.7, 43.4, 39.4, 36.1, 35.7, 35.9, 41.4 and 43.6 dBc of sideband (worse symbol).
+The carrier reads -39.0 to -41.0 dBc at the corners. Over the eight mismatch samples it reads -31.2, -29.3, -25.1,
+-30.0, -25.7, -24.2, -35.4 and -26.6 dBc (worse symbol). The carrier of a draw is the offset of its Gm pair against
+the gate swing. The mismatch draws depend on the device list, so the draws of this netlist are not those of the
+runs before. The eight samples read 41.7, 44.9, 48.0, 42.6, 45.2, 44.9, 39.8 and 44.3 dBc of sideband (worse
+symbol).
 
-The nominal sideband is 43.9 to 46.2 dBc, down from 52.3 to 57.3 dBc on the netlist before the idle steer sinks
-were drawn (tx_wide runs of commit f3090a1), because the drawn core's routing gives the I path's integrator nodes 6
-to 14 fF more than the Q path's (1.06% of gain error in the wide range). The design note on the leading path after
-the idle steer rows has the cause and the layouts tried.
+The nominal sideband is 50.1 to 54.7 dBc, against 43.9 to 46.2 dBc with the RF core as schematic (CI run of
+commit 918d178); the design note on the figures with the drawn RF core compares the two. With the RF core first
+extracted the output fell by a third, because its gate and input wiring loaded V2 (7.37 mV at ss_cold, CI run of
+commit 1a840dc); the design note on the output amplitude with the drawn RF core has the cause and the fix.
 
 The drawn core (`signoff/shaper.toml`) passes DRC in KLayout's and Magic's decks with no error, LVS matches, and its
 area is 79,639 um2. Its layout is plotted in `doc/shaper_layout.png`. The crossings in `doc/crossings.rst` ran on the
-netlist of this commit, beside the CI run; the start-up in the narrow range misses at ff_hot with high passives
+netlist of commit 918d178, with the RF core as schematic and three wide-range ish units, and were not run again; the start-up in the narrow range misses at ff_hot with high passives
 (3.01 tone periods, see the pending list). A start-up from a supply ramp reads 1.06, 1.93 and 0.94 tone periods at
 tt, ss_cold (ramp from 0.4 V) and ff_hot in the wide range on this netlist (startup_ramp runs of commit cc102da); at
 ss_cold VBGM settles last, 0.07 periods inside the row.
+
+The drawn RF core (`signoff/rf_core.toml`) passes DRC in both decks, LVS matches, and its LEF is checked. Its bench
+feeds the extracted core alone with quadrature sines at fc/64 and reads 55.6, 53.7 and 55.3 dBc of sideband
+suppression at tt, ss_cold and ff_hot (rf_sideband at least 30, the plan's rf_sideband_plan at least 45), and the
+two planted faults (a carrier line to the wrong phase in the layout, caught by LVS, and the mixer's LO swap in the
+schematic and the layout, caught by rf_sideband) are caught, all in the same CI run. `make rf-caps` prints
+15.71, 16.40, 16.38 and 14.95 fF on the four carrier lines (0.288 ps of skew with 200 ohm, 0.043 deg) and 186.2,
+178.5, 186.3 and 184.0 fF on the Gm drains. Its layout is plotted in `doc/rf_core_layout.png`.
 
 ## Pins
 
@@ -263,14 +271,16 @@ the pending list.
 
 | Item | Target | Measured |
 |---|---|---|
-| the whole `.ci/run` on a clean clone, 8 cores (CI=true, empty HOME) | 30 min (the specification's aim) | 55.0 min wall for commit 918d178, with two to three crossing runs beside it |
-| its CPU total (user plus sys) | | 356.1 min for 918d178 (user 353.7, sys 2.4) |
-| the same on two cores (estimate: CPU total over two, not measured) | 120 min | about 178 min for 918d178 |
+| the whole `.ci/run` on a clean clone, 8 cores (CI=true, empty HOME) | 30 min (the specification's aim) | 69.1 min wall for commit ec7ce43, nothing else running |
+| its CPU total (user plus sys) | | 499.9 min for ec7ce43 (user 496.6, sys 3.3) |
+| the same on two cores (estimate: CPU total over two, not measured) | 120 min | about 250 min for ec7ce43 |
 | one tx_wide run at tt against the deck of commit 7984e0c, side by side | 0.6 | 1.04 (1,158 against 1,111 s), and 1.16 with ripple (1,281 against 1,001 s), deck of commit cd171ee with four to six runs beside it |
 
 `.ci/run` prints its wall time and CPU total at its end. The whole-circuit transient is where the time goes: the
 seventeen whole-circuit runs (three corners, three ripple runs, eight mismatch samples and the three of
-model_agreement) take two waves of about 26 minutes with nine runs side by side on eight cores. tx_wide holds
+model_agreement) took 26 to 30 minutes each, side by side on eight cores, in the CI run of ec7ce43. With the RF
+core extracted the CPU total grew from 356.1 min (commit 918d178, RF core schematic) to 499.9 min: the extracted
+core adds about 500 capacitors and their nodes to every whole-circuit run. tx_wide holds
 the carrier static until a tone period before READY, and its second record now starts sixteen carrier periods
 after the swap instead of a tone period, which takes about 0.94 tone periods of carrier off each run. KLU was tried
 on the merged circuit and rejected: at tt it took 208,509 points against 192,132 and moved the first period after
