@@ -40,8 +40,8 @@ ARRAY = [
 # Tracks by the array, nearest first. The gate nets load the shaper's V2 through the coupler almost
 # fully, and a capacitor between p and n counts twice, so each gate track lies between its own
 # input track, which only adds to the coupler, and a ground shield, and no p track lies beside an
-# n track. The lower bus swaps p and n, so that the couplings across the shield between the paths
-# cancel.
+# n track. The lower bus swaps the I path's p and n, so that the couplings across the shield between
+# the paths cancel.
 CAP_TRACKS = ["VSS", "vi2p", "gip", "VSS#1", "gin", "vi2n", "VSS#2", "vq2n", "gqn", "VSS#3", "gqp", "vq2p",
               "VSS#4"]
 CAP_TRACKS_LOWER = ["VSS", "vi2n", "gin", "VSS#1", "gip", "vi2p", "VSS#2", "vq2n", "gqn", "VSS#3", "gqp",
@@ -52,8 +52,9 @@ CAP_TRACKS_LOWER = ["VSS", "vi2n", "gin", "VSS#1", "gip", "vi2p", "VSS#2", "vq2n
 FIELD_RISERS = ["vi2p", "gip", None, "gin", "vi2n", None, "VSS", None, "vq2n", "gqn", None, "gqp", "vq2p", None]
 
 # Tracks under the Gm pairs: gates nearest the row, each between ground shields, then sources and
-# the drains last, each pair between ground shields (a name after # is another track of the same net). The stubs of a group
-# all run to its last track, so that every net of the group crosses the same tracks.
+# the drains last, each pair between ground shields (a name after # is another track of the same
+# net). The stubs of a group all run to its last track, so that every net of the group crosses the
+# same tracks.
 PAIR_TRACKS = ["VSS", "gip", "VSS#7", "gin", "VSS#1", "gqp", "VSS#8", "gqn", "VSS#2", "xgm_i.sp", "xgm_i.sn", "VSS#3",
                "xgm_q.sp", "xgm_q.sn", "VSS#4", "mip", "min", "VSS#5", "mqn", "mqp", "VSS#6"]
 GATES = ["gip", "gin", "gqp", "gqn"]
