@@ -555,7 +555,7 @@ the extracted core with quadrature sines at fc/64 through the shaper's output im
      - 24.7
      - 10
 
-``make rf-caps`` prints 15.71, 16.40, 16.38 and 14.95 fF on the carrier lines LO0 to LO270, a spread that gives
+On the layout of commit ec7ce43 ``make rf-caps`` prints 15.71, 16.40, 16.38 and 14.95 fF on the carrier lines LO0 to LO270, a spread that gives
 0.288 ps of skew with 200 ohm (0.043 deg at 416 MHz), and 186.2, 178.5, 186.3 and 184.0 fF on the Gm drains
 mip, min, mqp and mqn. The first extracted core lost a third of the output, because its gate and input wiring
 loaded V2; a ground shield between the p and n gate tracks and five wide-range ish units instead of three put it

@@ -102,7 +102,8 @@ The drawn RF core (`signoff/rf_core.toml`) passes DRC in both decks, LVS matches
 feeds the extracted core alone with quadrature sines at fc/64 and reads 55.6, 53.7 and 55.3 dBc of sideband
 suppression at tt, ss_cold and ff_hot (rf_sideband at least 30, the plan's rf_sideband_plan at least 45), and the
 two planted faults (a carrier line to the wrong phase in the layout, caught by LVS, and the mixer's LO swap in the
-schematic and the layout, caught by rf_sideband) are caught, all in the same CI run. `make rf-caps` prints
+schematic and the layout, caught by rf_sideband) are caught, all in the same CI run. On the layout of that
+commit `make rf-caps` prints
 15.71, 16.40, 16.38 and 14.95 fF on the four carrier lines (0.288 ps of skew with 200 ohm, 0.043 deg) and 186.2,
 178.5, 186.3 and 184.0 fF on the Gm drains. Its layout is plotted in `doc/rf_core_layout.png`.
 
