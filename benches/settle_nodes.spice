@@ -10,7 +10,7 @@ save ENABLE READY OUTP OUTN xdut.vcm xdut.vbgm xdut.ish xdut.isq
 + xdut.vi2p xdut.vi2n xdut.vq2p xdut.vq2n
 + xdut.xrf.gip xdut.xrf.gin xdut.xrf.gqp xdut.xrf.gqn
 
-* READY rises about six tone periods after enable
+* enable sits just before a bbi rising edge, so ready rises six tone periods after it
 let tstop = tenable + 6.5*tbb
 let tstep = tbb/2000
 tran $&tstep $&tstop

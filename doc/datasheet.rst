@@ -166,7 +166,8 @@ Sequencing
 The logic runs on clk_bb, the buffered BBI. ENABLE low resets it, and the release passes a two-flop synchroniser.
 The shaper is then held (run low) and the Gm gates are clamped to VBGM for two tone periods while the bias and
 common-mode loops settle. On the next rising edge the clamp opens and run rises together, so the coupling
-capacitors store only the shaper's offset. READY rises three periods later, about six tone periods after ENABLE.
+capacitors store only the shaper's offset. Three periods later,
+READY rises on the seventh rising clk_bb edge after ENABLE, six to seven tone periods after it.
 
 With ENABLE low, small keep-alive currents from an always-on reference hold the shaper's bias lines, cascodes and
 common-mode loops near their running levels, VBGM keeps its running value from an IBIAS-fed replica, the Gm tail
@@ -454,7 +455,7 @@ periods, which the transistors do not show (design note on the model's image dri
 1.06% (Q/I gain) and 0.66 deg (phase) from eight static-carrier draws at tt.
 
 The power row holds at tt alone, so the 1.014 mW at ff_hot does not miss it. The stability rows open the loops on
-schematic copies of the shaper path, because the extracted core is flat and its loops cannot be opened, so their
+schematic copies of the shaper path, and the loops were not opened inside the extracted core, so their
 margins are schematic figures.
 
 The figures below are printed by the same runs but held by no row.
@@ -729,7 +730,8 @@ These items of the specification and the plan are open. Each stands in the pendi
 - The bias block draws 0.074 mW at tt against its 0.05 mW share (block run before the supply-up timer and the
   self-cascode reference sinks, not measured again).
 - The drawn shaper core is 79,639 um2 against the 0.06 mm2 budget.
-- The phase margins come from schematic copies of the shaper path, and only f0 from the extracted core.
+- The phase margins are from schematic copies of the shaper path. Opened inside the extracted shaper core, the first
+  OTA's common-mode loop fails the 45 deg row in the narrow range at tt, ss_cold and ff_hot.
 - At the ff_hot crossing with high passives the narrow-range start-up reads 3.01 tone periods, because V1's common
   mode steps 12.5 mV at the release, 0.5 mV outside the 1% band.
 - At ss_cold the supply-ramp start-up is simulated from 0.4 V, because the operating point at zero supplies does

@@ -3,7 +3,9 @@ Design review
 
 The failing cases below were found in design reviews, by hand arithmetic from the PDK's model cards and by reading
 the netlists and recorded figures. Cases 1 to 11 came before any circuit was built, cases 12 to 21 after the first
-whole circuit, and cases 22 to 32 from the drawn and extracted design at commit 939415b. The plan was changed to answer each one, and the last column names the run or test that covers it now.
+whole circuit, cases 22 to 32 from the drawn and extracted design at commit 939415b, and later cases from runs of
+the extracted cores. The plan was changed to answer cases 1 to 32, and the last column names the run or test that
+covers each case now.
 A row of the pending list is named where that run does not exist yet or its figure is not met.
 
 .. list-table::
@@ -252,3 +254,8 @@ A row of the pending list is named where that run does not exist yet or its figu
      - ``rf_sideband`` and ``rf_sideband_plan`` on the extracted RF core (``signoff/rf_core.toml``, bench
        ``rf_core``, 64 carrier periods a record, about 80 s a corner; 55.6, 53.7 and 55.3 dBc in the CI run
        of commit ec7ce43).
+   * - 33
+     - Opened inside the extracted shaper core, the first OTA's common-mode loop misses 45 deg in the narrow range.
+     - a stability row met only on schematic copies
+     - None yet.
+     - ``loops_extracted`` in the pending list.

@@ -44,8 +44,8 @@ and the row takes the worse; the figures for DATA = 0 and DATA = 1 follow in bra
 | power (mW, VDDA, wide) | at most 1.0 at tt | 0.824 | 0.614 | 1.096 | yes (tt only) |
 | carrier_feedthrough (dBc, both symbols) | at most -20 | -39.9 | -41.0 | -39.0 | yes |
 | carrier_feedthrough_mismatch (dBc, worst of 8 samples) | at most -20 | -24.2 | | | yes |
-| biquad_stability (deg, wide / narrow) | at least 30 | 39.8 / 38.9 | 39.3 / 39.0 | 40.3 / 39.0 | yes |
-| cmfb_stability (deg, worst loop, wide / narrow) | at least 45 | 55.9 / 47.0 | 69.4 / 46.8 | 50.7 / 46.8 | yes |
+| biquad_stability (deg, wide / narrow, schematic copies of the shaper path) | at least 30 | 39.8 / 38.9 | 39.3 / 39.0 | 40.3 / 39.0 | yes |
+| cmfb_stability (deg, worst loop, wide / narrow, schematic copies of the shaper path) | at least 45 | 55.9 / 47.0 | 69.4 / 46.8 | 50.7 / 46.8 | yes |
 | startup (tone periods, worst node against its value at READY, wide / narrow) | at most 2 | 1.45 / 0.50 | 1.61 / 0.52 | 1.31 / 0.50 | yes |
 | powerdown_hold (mV above VDDA, ENABLE low) | at most 400 | 241 | 209 | 265 | yes |
 | iq_phase_sigma_wide (deg, 8 samples, carrier static) | at most 1.0 | 0.51 | | | yes |
@@ -128,7 +128,8 @@ commit `make rf-caps` prints
 The logic (`rtl/ctrl.sv`) runs on clk_bb, the buffered BBI. ENABLE low resets it, and the release passes a two-flop
 synchroniser. The shaper is then held (run low) and the Gm gates are clamped to VBGM for two tone periods while bias
 and common-mode loops settle. On the next rising edge the clamp opens and run rises together, so the coupling
-capacitors store only the shaper's offset. READY rises three periods later, about six tone periods after ENABLE.
+capacitors store only the shaper's offset. Three periods later,
+READY rises on the seventh rising clk_bb edge after ENABLE, six to seven tone periods after it.
 With ENABLE low, small keep-alive currents from an always-on reference hold the shaper's bias lines, cascodes and
 common-mode loops near their running levels, VBGM keeps its running value from an IBIAS-fed replica, the Gm tail
 line is pulled low, the clamp is closed whatever the logic holds, and the VCM filter is bypassed. The operating point
