@@ -25,12 +25,34 @@ rvddd vddd_s VDDD 1
 .param lo_hold={max(0, floor((tfirst + lo_from*tbb)/tlo))*tlo}
 .param lo_first={lo_hold + (1 - lo_held)*tlo}
 .param lo_per={lo_run > 0.5 ? tlo : 1} lo_pw={tlo/4 - 50p}
-vlo0 lo0_s 0 pulse({lo_held*vddd} {(1 - lo_held*lo_run - lo_turned)*vddd} {lo_turned ? lo_turn : lo_first + lo_held*tlo/4} 50p 50p
+vlo0 lo0_c 0 pulse({lo_held*vddd} {(1 - lo_held*lo_run - lo_turned)*vddd} {lo_turned ? lo_turn : lo_first + lo_held*tlo/4} 50p 50p
 + {lo_turned ? lo_turn_width : lo_pw + lo_held*tlo/2} {lo_turned ? lo_turn_period : lo_per})
-vlo90 lo90_s 0 pulse(0 {(lo_run + lo_turned)*vddd} {lo_turned ? lo_turn : lo_first + tlo/4} 50p 50p
+vlo90 lo90_c 0 pulse(0 {(lo_run + lo_turned)*vddd} {lo_turned ? lo_turn : lo_first + tlo/4} 50p 50p
 + {lo_turned ? lo_turn_width : lo_pw} {lo_turned ? lo_turn_period : lo_per})
-vlo180 lo180_s 0 pulse(0 {lo_run*vddd} {lo_first + tlo*2/4} 50p 50p {lo_pw} {lo_per})
-vlo270 lo270_s 0 pulse(0 {lo_run*vddd} {lo_first + tlo*3/4} 50p 50p {lo_pw} {lo_per})
+vlo180 lo180_c 0 pulse(0 {lo_run*vddd} {lo_first + tlo*2/4} 50p 50p {lo_pw} {lo_per})
+vlo270 lo270_c 0 pulse(0 {lo_run*vddd} {lo_first + tlo*3/4} 50p 50p {lo_pw} {lo_per})
+
+* carrier bursts
+* With lo_bursts > 0 the carrier also runs lo_burst_carriers periods from the start of the carrier
+* period in which each of three bursts begins, lo_bursts, lo_bursts + 1/3 and lo_bursts + 2/3 tone
+* periods after the first bbi edge. Each source stops after its last pulse, so a static carrier
+* between the bursts sets no breakpoints.
+.param lo_bursts=0 lo_burst_carriers=1
+.param lo_burst_on={lo_bursts > 0 ? 1 : 0}
+.param lo_burst1={lo_burst_on ? floor((tfirst + lo_bursts*tbb)/tlo)*tlo : 1}
+.param lo_burst2={lo_burst_on ? floor((tfirst + (lo_bursts + 1/3)*tbb)/tlo)*tlo : 1}
+.param lo_burst3={lo_burst_on ? floor((tfirst + (lo_bursts + 2/3)*tbb)/tlo)*tlo : 1}
+.subckt lo_burst in out level=0 delay=0 width=0
+vb1 b1 in pulse(0 {level} {lo_burst1 + delay} 50p 50p {width} {tlo} {lo_burst_carriers})
+vb2 b2 b1 pulse(0 {level} {lo_burst2 + delay} 50p 50p {width} {tlo} {lo_burst_carriers})
+vb3 out b2 pulse(0 {level} {lo_burst3 + delay} 50p 50p {width} {tlo} {lo_burst_carriers})
+.ends
+* LO0 is high in the static state, so its bursts pull it low for the last three quarters
+xlo0 lo0_c lo0_s lo_burst level={-lo_burst_on*vddd} delay={tlo/4} width={lo_pw + tlo/2}
+xlo90 lo90_c lo90_s lo_burst level={lo_burst_on*vddd} delay={tlo/4} width={lo_pw}
+xlo180 lo180_c lo180_s lo_burst level={lo_burst_on*vddd} delay={tlo/2} width={lo_pw}
+xlo270 lo270_c lo270_s lo_burst level={lo_burst_on*vddd} delay={tlo*3/4} width={lo_pw}
+
 rlo0 lo0_s LO0 200
 rlo90 lo90_s LO90 200
 rlo180 lo180_s LO180 200

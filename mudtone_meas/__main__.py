@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from .baseband import baseband_figures
+from .bursts import burst_figures
 from .record import MeasurementError, read_record
 from .rf_core import TEST_TONE, core_figures, core_lines
 from .settling import settling, settling_lines
@@ -16,6 +17,7 @@ NARROW_TONE = 81.25e3
 RAW_NAMES = {
     "transmitter": "tx_wide.raw",
     "baseband": "shaper_narrow.raw",
+    "bursts": "tx_narrow.raw",
     "settling": "tx_wide.raw",
     "rf_core": "rf_core.raw",
 }
@@ -27,7 +29,8 @@ def parse(argv):
     parser.add_argument("--raw", help="raw file (default: the bench's raw file in $SIGNOFF_DIR)")
     parser.add_argument("--data", type=int, help="baseband: data bit of the run (default: $SIGNOFF_DATA)")
     parser.add_argument("--fm", type=float, help="tone frequency in Hz (default: fc/64 for the RF core, else from "
-                        "$SIGNOFF_RANGE, else the wide tone for the transmitter and the narrow one for the baseband)")
+                        "$SIGNOFF_RANGE, else the wide tone for the transmitter and the narrow one for the baseband "
+                        "and the bursts)")
     parser.add_argument("--ripple", type=float, help="transmitter: supply ripple of the run in V "
                         "(default: $SIGNOFF_RIPPLE, else the deck's 0)")
     parser.add_argument("--step", type=int, default=8, help="settling: carrier periods between window starts")
@@ -54,7 +57,7 @@ def main(argv=None):
             if "SIGNOFF_DIR" not in os.environ:
                 raise MeasurementError("no --raw and no SIGNOFF_DIR")
             raw = Path(os.environ["SIGNOFF_DIR"], RAW_NAMES[arguments.kind])
-        wide = environment_number("SIGNOFF_RANGE", None, float(arguments.kind != "baseband")) > 0.5
+        wide = environment_number("SIGNOFF_RANGE", None, float(arguments.kind not in ("baseband", "bursts"))) > 0.5
         fm = arguments.fm or (WIDE_TONE if wide else NARROW_TONE)
         record = read_record(raw)
         if arguments.kind == "rf_core":
@@ -62,6 +65,8 @@ def main(argv=None):
         elif arguments.kind == "transmitter":
             ripple = environment_number("SIGNOFF_RIPPLE", arguments.ripple, 0.0)
             lines = two_symbol_figures(record, fm).lines(floor=ripple == 0)
+        elif arguments.kind == "bursts":
+            lines = burst_figures(record, fm).lines()
         elif arguments.kind == "settling":
             lines = settling_lines(*settling(record, fm, arguments.step, arguments.last))
         else:

@@ -23,11 +23,16 @@ class Record:
 
     def crossing(self, name, level):
         """First time the trace rises through level, linearly interpolated."""
+        rises = self.rises(name, level)
+        if not rises:
+            raise MeasurementError(f"{name} never rises through {level:g}")
+        return rises[0]
+
+    def rises(self, name, level):
+        """Every time the trace rises through level, linearly interpolated."""
         values = self.trace(name)
         above = np.flatnonzero((values[:-1] < level) & (values[1:] >= level))
-        if not above.size:
-            raise MeasurementError(f"{name} never rises through {level:g}")
-        return self._between(values, above[0], level)
+        return [self._between(values, index, level) for index in above]
 
     def crossings(self, name, level, after):
         """Every time from after on that the trace passes level either way, linearly interpolated."""
