@@ -259,3 +259,8 @@ A row of the pending list is named where that run does not exist yet or its figu
      - a stability row met only on schematic copies
      - None yet.
      - ``loops_extracted`` in the pending list.
+   * - 34
+     - Only the wide range is read for the amplitude row. The narrow range gives 9.51 mV at ss_cold, with f0 at 0.685 fm.
+     - a missed row
+     - 15.2 um capacitor-bank units centre the narrow f0.
+     - ``amplitude_narrow`` (tx_narrow) at every corner.

@@ -183,9 +183,15 @@ def draw_segment(canvas, units, cl, rows, exit_up, channel):
     plates = []
     for unit, (y, height) in zip(units, rows):
         size = unit["w"]
-        x2 = cr
-        x1 = cr - size
-        y1 = y + (height - unit["l"]) / 2
+        if size > UNIT - 1.0:
+            # Pitch-size units keep the lower-left corner of the cell, so Magic lists the devices in the
+            # same order as with full-pitch units and the fixed-seed mismatch draws stay on the same devices.
+            x1 = cr - UNIT
+            y1 = y
+        else:
+            x1 = cr - size
+            y1 = y + (height - unit["l"]) / 2
+        x2 = x1 + size
         y2 = y1 + unit["l"]
         canvas.rect("capm", x1, y1, x2, y2)
         canvas.rect("met4", x1 + PAD_INSET, y1 + PAD_INSET, x2 - PAD_INSET, y2 - PAD_INSET)
@@ -294,7 +300,8 @@ def plan_array(devices, top_channel, bottom_channel):
     for number, column in enumerate(columns):
         cl = lefts[number]
         if column is None:
-            dummy = {"name": "dummy", "w": UNIT, "l": UNIT, "nets": ["VSS", "VSS"]}
+            size = units["i"][("xcap1", "a")]["switched"][0]["w"]
+            dummy = {"name": "dummy", "w": size, "l": size, "nets": ["VSS", "VSS"]}
             small = dict(dummy, w=SMALL, l=SMALL)
             stack = [dummy, dummy, dummy, small, dummy, dummy]
             rows = [cells[name] for name in ("r4", "r3", "r2", "short", "r1", "r0")]

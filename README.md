@@ -263,7 +263,7 @@ the pending list.
 | `rtl/` | `ctrl.sv`, the reset, clamp and run sequence, READY and the DATA and RANGE synchronisers |
 | `flow/` | the logic's OpenROAD configuration, constraints, post-tree repair and timing script (`flow/ctrl/`) |
 | `layout/` | the shaper core's klayout.db script, its plot, the finger merge of the extracted netlist and the extraction configuration |
-| `benches/` | the sign-off decks (tx_wide, shaper_narrow, loops, startup, powerdown) and their shared pin drivers; `blocks/` holds the block testbenches, `crossings/` the configuration and script of the crossing runs, `startup_ramp.sp` the supply-ramp start-up, `ctrl/` the logic testbench, `model/` the model's fit, comparison and record decks |
+| `benches/` | the sign-off decks (tx_wide, tx_narrow, shaper_narrow, loops, startup, powerdown) and their shared pin drivers; `blocks/` holds the block testbenches, `crossings/` the configuration and script of the crossing runs, `startup_ramp.sp` the supply-ramp start-up, `ctrl/` the logic testbench, `model/` the model's fit, comparison and record decks |
 | `mudtone_meas/` | coherent-record measurement code (sideband, floor, carrier, spurs, ripple, I/Q gain and phase, image rejection) |
 | `tests/` | the measurement tests, and `faults/` with the planted faults |
 | `signoff/` | the two configurations, the locked limits and the pending list |
