@@ -594,7 +594,7 @@ from the layout of commit e1a4cfc, which is the same drawn core.
 
 .. figure:: shaper_layout.png
 
-   The drawn shaper core of commit e1a4cfc.
+   The drawn shaper core of commit 5329eb2.
 
 .. figure:: model_record.png
 

@@ -15,6 +15,10 @@ set norefvalue
 set ngbehavior=hsa
 """
 
+# ngspice lowercases the file names in a model's sim_args, so every run reaches the project through a
+# link of this name in its own folder rather than by the project's absolute path
+PROJECT_LINK = Path("project")
+
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 PARAM = re.compile(r"^\s*\.param\s", re.IGNORECASE)
@@ -54,7 +58,7 @@ def expand_lines(text_lines, source, netlist_cells, root):
     return lines
 
 
-def assemble(deck, header=None, netlist=None, params=None, extra="", root=ROOT):
+def assemble(deck, header=None, netlist=None, params=None, extra="", root=PROJECT_LINK):
     """Title, header and netlist, the deck's own lines, then the header's parameters again and the
     given ones, so that a corner's supply and a bench's settings win over the deck's defaults."""
     deck = Path(deck)
@@ -91,7 +95,8 @@ class Run:
         if self.process.returncode != 0:
             raise RunError(f"ngspice in {self.folder} exited with {self.process.returncode}; see its run.log")
         text = (self.folder / "run.log").read_text(errors="replace")
-        for marker in ("Error:", "error:", "Timestep too small", "simulation(s) aborted", "doAnalyses"):
+        for marker in ("Error:", "error:", "Timestep too small", "simulation(s) aborted", "doAnalyses",
+                       "Unable to open input file"):
             if marker in text:
                 raise RunError(f"ngspice in {self.folder} reports '{marker}'; see its run.log")
         return wall, cpu
@@ -102,6 +107,9 @@ def start(folder, text):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
+    link = folder / PROJECT_LINK
+    if not link.is_symlink():
+        link.symlink_to(ROOT)
     (folder / ".spiceinit").write_text(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     log = open(folder / "run.log", "w")

@@ -41,3 +41,18 @@ def test_failed_simulation_raises(tmp_path):
     run = deck.start(tmp_path / "run", "broken deck\nr1 a 0 1k\nq1 a b c nomodel\n.tran 1n 10n\n.end\n")
     with pytest.raises(deck.RunError):
         run.wait()
+
+
+def test_runs_reach_the_project_through_a_lowercase_link(tmp_path):
+    (tmp_path / "bench.sp").write_text('title\n.model cosim d_cosim sim_args=["$ROOT/build/ctrl.vvp"]\n.end\n')
+    text = deck.assemble(tmp_path / "bench.sp")
+    assert 'sim_args=["project/build/ctrl.vvp"]' in text
+    folder = tmp_path / "Run"
+    deck.start(folder, "link test\nr1 a 0 1k\nv1 a 0 1\n.op\n.end\n").wait()
+    assert (folder / "project").resolve() == deck.ROOT
+
+
+def test_missing_cosimulation_file_fails(tmp_path):
+    text = "missing file\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho /x/ctrl.vvp: Unable to open input file.\n.endc\n.end\n"
+    with pytest.raises(deck.RunError, match="Unable to open"):
+        deck.start(tmp_path / "run", text).wait()

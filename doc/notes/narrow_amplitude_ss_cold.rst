@@ -37,7 +37,9 @@ sampled row ran on a new set of draws: the eight-draw spreads of shaper_narrow i
 baseband fit also gives (51.4 dBc). The difference is consistent with the RF core's own image, about -55.6 dBc on
 the RF core bench at tt, which the model does not carry. Pitch-size units now keep the lower-left corner of their
 cell, where the 15.6 um units sat. Magic then lists every device in the old order, so the draws stay on the same
-devices and the sampled rows compare like with like.
+devices and the sampled rows compare like with like. On the final layout ``signoff sim`` read iq_gain_sigma_wide
+1.016% and iq_phase_sigma_wide 0.521 deg (1.014% and 0.515 deg on the 15.6 um core) and model_agreement 1.13 to
+2.84 dB over its three draws.
 
 Units of 15.2 um put the narrow-range f0 at 0.877 fm at tt, the design's nominal 0.875, and 0.716 and 1.043 at
 ss_cold and ff_hot, all within the budget of 0.8 to 1.2 of the nominal. Smaller units raise the ss_cold output
