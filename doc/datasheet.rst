@@ -212,9 +212,10 @@ Results
 
 The figures below are from the clean-clone CI run of commit 918d178, which ran ``signoff run`` on both
 configurations and ended SIGNOFF PASS for both, with the RF core as schematic. The RF core has since been drawn
-and extracted and the wide-range OTA bias raised; the clean-clone CI run of commit ec7ce43 with both cores
-extracted gives every row in the README's results table and the main ones in the section on the drawn RF core
-below, and this table was not regenerated from it. The source column says what was simulated:
+and extracted, the wide-range OTA bias raised and the narrow-range capacitor units resized. The clean-clone CI
+run of commit ec7ce43 with both cores extracted gives the main figures in the section on the drawn RF core below,
+that of commit 8e4c381 every row in the README's results table, and this table was not regenerated from either.
+The amplitude_narrow row is from the clean-clone CI run of commit 8e4c381. The source column says what was simulated:
 
 - extracted core: the shaper as Magic's capacitance extraction with its fingers merged, every other block as a
   transistor schematic, and the logic in Icarus
@@ -303,6 +304,14 @@ DATA = 0 and DATA = 1 follow in brackets. The split of the logic's slacks betwee
      - yes
      - extracted core
      - CI 918d178
+   * - amplitude_narrow (mV peak differential, narrow range, smaller of both symbols)
+     - at least 10
+     - 20.5 (20.47, 20.46)
+     - 10.6 (10.58, 10.58)
+     - 36.0 (36.01, 36.01)
+     - yes
+     - both cores extracted
+     - CI 8e4c381
    * - power (mW, VDDA, wide range)
      - at most 1.0 at tt
      - 0.763
@@ -454,6 +463,14 @@ because a carrier started a tone period before READY left the model's image drif
 periods, which the transistors do not show (design note on the model's image drift). model_yield used spreads of
 1.06% (Q/I gain) and 0.66 deg (phase) from eight static-carrier draws at tt.
 
+amplitude_narrow is read by tx_narrow, the whole modulator in the narrow range with both cores extracted and each
+symbol in its own run. A record of whole tone periods would hold 5,120 carrier periods a period, so the carrier
+stays static (LO0 high) but for three bursts of 25 carrier periods, a third of a tone period apart, from 2.1 tone
+periods after READY. The figure is the root mean square of the peak differential component at the carrier over
+16 periods of each burst, in which the wanted tone's beats with the carrier, the image and the 3fm spur cancel. A
+run with the carrier running for a quarter of a tone period at ss_cold read within 0.15% of it (design note on the
+narrow-range output amplitude).
+
 The power row holds at tt alone, so the 1.014 mW at ff_hot does not miss it. The stability rows open the loops on
 schematic copies of the shaper path, and the loops were not opened inside the extracted core, so their
 margins are schematic figures.
@@ -469,10 +486,10 @@ The figures below are printed by the same runs but held by no row.
      - ss_cold
      - ff_hot
      - Budget
-   * - f0/fm, wide / narrow (loops, extracted core)
-     - 0.790 / 0.842
-     - 0.721 / 0.687
-     - 0.853 / 1.002
+   * - f0/fm, wide / narrow (loops, extracted core, CI 8e4c381)
+     - 0.940 / 0.877
+     - 0.857 / 0.716
+     - 1.001 / 1.043
      - 0.8 to 1.2 of the nominal 0.875
    * - floor_dbc (half-integer bins, worse symbol, extracted core)
      - -58.3
@@ -739,9 +756,12 @@ These items of the specification and the plan are open. Each stands in the pendi
 - KLU is not used (see Cost), and CI misses its 30-minute aim on eight cores and, by its CPU total, the 120 minutes
   that a two-core machine allows.
 - The RF core is drawn, but the drawn parts of the IP take 111,973 um2 against the plan's 0.1 mm2.
-- At ff_hot the mixer switch drive falls to 109 mV at the tone peak in the narrow range against the plan's 0.2 V
-  (mean 255 mV).
+- At ff_hot the mixer switch drive falls to 101 mV at the tone peak in the narrow range against the plan's 0.2 V
+  (mean 254 mV, CI 8e4c381).
 - The figures of this list that name commit 918d178 are from before the RF core was extracted; the README's
-  results table and pending list hold the figures of commit ec7ce43 (ripple_spurs -39.6, -39.0 and -39.9 dBc,
-  amplitude 10.7 mV at ss_cold, floor -63.1 to -62.8 dBc, CI 69.1 min of wall time and 499.9 CPU-min).
+  results table and pending list hold the figures of commit 8e4c381 (ripple_spurs -39.6, -39.0 and -39.9 dBc,
+  amplitude 10.8 mV at ss_cold, floor -63.1 to -63.0 dBc, CI 66.4 min of wall time and 478.7 CPU-min).
 - The crossings were not run again with the RF core extracted.
+- model_agreement holds on the three fixed-seed draws, but on the draws of a layout that Magic extracted in
+  another device order its first draw read 4.23 dB against 3 dB. The gap is consistent with the RF core's own
+  image, which the model does not carry.

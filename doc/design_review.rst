@@ -200,7 +200,7 @@ A row of the pending list is named where that run does not exist yet or its figu
        mixer switches about 0.07 V of drive.
      - every row unverified at a legal operating point
      - The locked ff_hot corner sets VDDD = 1.88 V, and the summer's size was set for 0.2 V of switch drive there.
-     - Every row at ff_hot; the switch drive printed by shaper_narrow (255 mV mean and 109 mV at the tone peak in the narrow range at ff_hot, both cores extracted, in the CI run of commit ec7ce43; the lowest value is in the pending list).
+     - Every row at ff_hot; the switch drive printed by shaper_narrow (254 mV mean and 101 mV at the tone peak in the narrow range at ff_hot, both cores extracted, in the CI run of commit 8e4c381; the lowest value is in the pending list).
    * - 26
      - VCM was a bare divider of VDDA, and the OTA tails sat near the edge of saturation at ss_cold, so the supply
        ripple reached every OTA's current in both paths alike.

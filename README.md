@@ -22,36 +22,40 @@ range at 81.25 kHz for 300 kHz channels. Nothing is trimmed.
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit ec7ce43 (`signoff run` of the three configurations),
+The figures below are from the clean-clone CI run of commit 8e4c381 (`signoff run` of the three configurations),
 which ended SIGNOFF PASS for all three.
 In every bench of `signoff/mudtone.toml` the shaper and the RF core are the extracted cores (Magic's capacitance
 extraction with their fingers merged, `build/merged/shaper.spice` and `build/merged/rf_core.spice`), and the bias
 block, the input buffers and the rest are schematics, all as transistors, with the logic in Icarus. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and
 ff_hot (ff, VDDA 1.98 V, VDDD 1.88 V, 85 C, low). Where a row names both symbols, tx_wide carries them in one run
-and the row takes the worse; the figures for DATA = 0 and DATA = 1 follow in brackets. The datasheet
+and the row takes the worse; the figures for DATA = 0 and DATA = 1 follow in brackets. amplitude_narrow takes each
+symbol from its own tx_narrow run, which reads the narrow range's wanted tone over three 16-period records of the
+running carrier, a third of a tone period apart, so that its beats with the carrier, the image and the 3fm spur
+cancel (design note on the narrow-range output amplitude). The datasheet
 (`doc/datasheet.rst`) holds the same table with the source and run of every figure, the plots and the known limits.
 
 | Row | Limit | tt | ss_cold | ff_hot | Met |
 |---|---|---|---|---|---|
 | function_tt, function (tone_ok) | 1 | 1 | 1 | 1 | yes |
-| sideband_wide (dBc, both cores extracted) | at least 30 | 54.7 (54.7, 59.0) | 50.1 (50.1, 56.4) | 54.6 (54.6, 67.7) | yes |
-| sideband_mismatch (dBc, worst of 8 samples, both cores extracted) | at least 26 | 39.8 | | | yes |
-| narrow_suppression (dB, both cores extracted) | at least 30 | 68.5 | 71.2 | 64.8 | yes |
-| spur_3fm (dBc) | at most -24 | -32.1 | -32.2 | -31.2 | yes |
-| spur_3fm_narrow (dBc) | at most -24 | -32.3 | -31.1 | -32.7 | yes |
+| sideband_wide (dBc, both cores extracted) | at least 30 | 53.5 (53.5, 57.0) | 49.3 (49.3, 54.9) | 54.4 (54.4, 62.6) | yes |
+| sideband_mismatch (dBc, worst of 8 samples, both cores extracted) | at least 26 | 39.5 | | | yes |
+| narrow_suppression (dB, both cores extracted) | at least 30 | 68.2 | 70.0 | 64.4 | yes |
+| spur_3fm (dBc) | at most -24 | -32.0 | -32.2 | -31.1 | yes |
+| spur_3fm_narrow (dBc) | at most -24 | -32.6 | -31.3 | -32.0 | yes |
 | ripple_spurs (dBc, 20 mV at 812.5 kHz) | at most -30 | -39.6 | -39.0 | -39.9 | yes |
-| amplitude (mV peak differential) | at least 10 | 16.4 | 10.7 | 24.7 | yes, 0.7 mV to spare at ss_cold |
+| amplitude (mV peak differential) | at least 10 | 16.4 | 10.8 | 24.8 | yes, 0.8 mV to spare at ss_cold |
+| amplitude_narrow (mV peak differential, narrow range, smaller of both symbols, bursts of the running carrier) | at least 10 | 20.5 (20.47, 20.46) | 10.6 (10.58, 10.58) | 36.0 (36.01, 36.01) | yes, 0.6 mV to spare at ss_cold |
 | power (mW, VDDA, wide) | at most 1.0 at tt | 0.824 | 0.614 | 1.096 | yes (tt only) |
-| carrier_feedthrough (dBc, both symbols) | at most -20 | -39.9 | -41.0 | -39.0 | yes |
+| carrier_feedthrough (dBc, both symbols) | at most -20 | -39.8 | -41.0 | -38.9 | yes |
 | carrier_feedthrough_mismatch (dBc, worst of 8 samples) | at most -20 | -24.2 | | | yes |
 | biquad_stability (deg, wide / narrow, schematic copies of the shaper path) | at least 30 | 39.8 / 38.9 | 39.3 / 39.0 | 40.3 / 39.0 | yes |
 | cmfb_stability (deg, worst loop, wide / narrow, schematic copies of the shaper path) | at least 45 | 55.9 / 47.0 | 69.4 / 46.8 | 50.7 / 46.8 | yes |
-| startup (tone periods, worst node against its value at READY, wide / narrow) | at most 2 | 1.45 / 0.50 | 1.61 / 0.52 | 1.31 / 0.50 | yes |
+| startup (tone periods, worst node against its value at READY, wide / narrow) | at most 2 | 1.45 / 0.50 | 1.61 / 0.52 | 1.31 / 0.11 | yes |
 | powerdown_hold (mV above VDDA, ENABLE low) | at most 400 | 241 | 209 | 265 | yes |
-| iq_phase_sigma_wide (deg, 8 samples, carrier static) | at most 1.0 | 0.51 | | | yes |
-| iq_gain_sigma_wide (%, 8 samples, carrier static) | at most 1.7 | 1.01 | | | yes |
-| sideband_stretch (dBc, stretch) | at least 40 at tt | 54.7 | | | yes |
-| model_agreement (dB, model against transistors, worst of 3 samples) | at most 3 | 2.81 (1.21, 2.81, 1.64) | | | yes, 0.19 dB to spare |
+| iq_phase_sigma_wide (deg, 8 samples, carrier static) | at most 1.0 | 0.52 | | | yes |
+| iq_gain_sigma_wide (%, 8 samples, carrier static) | at most 1.7 | 1.02 | | | yes |
+| sideband_stretch (dBc, stretch) | at least 40 at tt | 53.5 | | | yes |
+| model_agreement (dB, model against transistors, worst of 3 samples) | at most 3 | 2.84 (1.13, 2.84, 1.36) | | | yes, 0.16 dB to spare |
 | model_yield (%, 1,000 model draws reaching 30 dBc, stretch) | at least 99 | 100.0 | | | yes |
 
 The logic's rows come from the same run. The flow times the routed logic at its own slow and fast corners, and
@@ -74,19 +78,19 @@ Figures that no row holds, from the same run:
 
 | Figure | tt | ss_cold | ff_hot | Budget |
 |---|---|---|---|---|
-| f0/fm (loops, wide / narrow, extracted shaper, the RF core's extracted load as an estimate) | 0.939 / 0.839 | 0.856 / 0.685 | 1.000 / 0.999 | 0.8 to 1.2 of the nominal 0.875 |
-| floor_dbc (half-integer bins, worse symbol) | -63.1 | -62.8 | -63.6 | -65 or lower |
-| sideband of the first tone period after the swap (dBc) | 58.4 | 57.7 | 65.0 | none |
-| carrier of the first tone period after the swap (dBc) | -41.2 | -44.1 | -39.8 | none |
-| mixer switch drive (mV, VDDD - V(OUT) - VT, shaper_narrow, mean / lowest over the tone) | 340 / 254 | 354 / 310 | 255 / 109 | 200 or more |
+| f0/fm (loops, wide / narrow, extracted shaper, the RF core's extracted load as an estimate) | 0.940 / 0.877 | 0.857 / 0.716 | 1.001 / 1.043 | 0.8 to 1.2 of the nominal 0.875 |
+| floor_dbc (half-integer bins, worse symbol) | -63.1 | -63.0 | -63.7 | -65 or lower |
+| sideband of the first tone period after the swap (dBc) | 56.8 | 56.1 | 61.5 | none |
+| carrier of the first tone period after the swap (dBc) | -41.2 | -44.1 | -39.7 | none |
+| mixer switch drive (mV, VDDD - V(OUT) - VT, shaper_narrow, mean / lowest over the tone) | 340 / 244 | 354 / 305 | 254 / 101 | 200 or more |
 
-The carrier reads -39.0 to -41.0 dBc at the corners. Over the eight mismatch samples it reads -31.2, -29.3, -25.1,
--30.0, -25.7, -24.2, -35.4 and -26.6 dBc (worse symbol). The carrier of a draw is the offset of its Gm pair against
-the gate swing. The mismatch draws depend on the device list, so the draws of this netlist are not those of the
-runs before. The eight samples read 41.7, 44.9, 48.0, 42.6, 45.2, 44.9, 39.8 and 44.3 dBc of sideband (worse
-symbol).
+The carrier reads -38.9 to -41.0 dBc at the corners. Over the eight mismatch samples it reads -31.2, -29.4, -25.1,
+-30.1, -25.7, -24.2, -35.5 and -26.7 dBc (worse symbol). The carrier of a draw is the offset of its Gm pair against
+the gate swing. The mismatch draws depend on the order in which Magic lists the extracted devices, so the layout
+script keeps that order when only the capacitor units change size. The eight samples read 41.4, 45.2, 47.4, 43.0,
+45.1, 44.8, 39.5 and 44.8 dBc of sideband (worse symbol).
 
-The nominal sideband is 50.1 to 54.7 dBc, against 43.9 to 46.2 dBc with the RF core as schematic (CI run of
+The nominal sideband is 49.3 to 54.4 dBc, against 43.9 to 46.2 dBc with the RF core as schematic (CI run of
 commit 918d178); the design note on the figures with the drawn RF core compares the two. With the RF core first
 extracted the output fell by a third, because its gate and input wiring loaded V2 (7.37 mV at ss_cold, CI run of
 commit 1a840dc); the design note on the output amplitude with the drawn RF core has the cause and the fix.
@@ -273,16 +277,16 @@ the pending list.
 
 | Item | Target | Measured |
 |---|---|---|
-| the whole `.ci/run` on a clean clone, 8 cores (CI=true, empty HOME) | 30 min (the specification's aim) | 69.1 min wall for commit ec7ce43, nothing else running |
-| its CPU total (user plus sys) | | 499.9 min for ec7ce43 (user 496.6, sys 3.3) |
-| the same on two cores (estimate: CPU total over two, not measured) | 120 min | about 250 min for ec7ce43 |
+| the whole `.ci/run` on a clean clone, 8 cores (CI=true, empty HOME) | 30 min (the specification's aim) | 66.4 min wall for commit 8e4c381, nothing else running |
+| its CPU total (user plus sys) | | 478.7 min for 8e4c381 (user 475.5, sys 3.2) |
+| the same on two cores (estimate: CPU total over two, not measured) | 120 min | about 240 min for 8e4c381 |
 | one tx_wide run at tt against the deck of commit 7984e0c, side by side | 0.6 | 1.04 (1,158 against 1,111 s), and 1.16 with ripple (1,281 against 1,001 s), deck of commit cd171ee with four to six runs beside it |
 
 `.ci/run` prints its wall time and CPU total at its end. The whole-circuit transient is where the time goes: the
 seventeen whole-circuit runs (three corners, three ripple runs, eight mismatch samples and the three of
-model_agreement) took 26 to 30 minutes each, side by side on eight cores, in the CI run of ec7ce43. With the RF
-core extracted the CPU total grew from 356.1 min (commit 918d178, RF core schematic) to 499.9 min: the extracted
-core adds about 500 capacitors and their nodes to every whole-circuit run. tx_wide holds
+model_agreement) took 22 to 30 minutes each, side by side on eight cores, in the CI run of 8e4c381, and the six
+tx_narrow runs 2.6 to 3.3 minutes. With the RF core extracted the CPU total grew from 356.1 min (commit 918d178,
+RF core schematic) to 499.9 min (commit ec7ce43): the extracted core adds about 500 capacitors and their nodes to every whole-circuit run. tx_wide holds
 the carrier static until a tone period before READY, and its second record now starts sixteen carrier periods
 after the swap instead of a tone period, which takes about 0.94 tone periods of carrier off each run. KLU was tried
 on the merged circuit and rejected: at tt it took 208,509 points against 192,132 and moved the first period after
