@@ -32,9 +32,9 @@ def subcircuits(text):
     return {name.lower() for name in SUBCKT.findall(text)}
 
 
-def expand(deck, netlist_cells=frozenset(), root=ROOT):
+def expand(deck, netlist_cells=frozenset(), root=PROJECT_LINK):
     """The deck's lines with every include read in, nested ones too, except files whose subcircuits
-    the netlist already holds; $ROOT becomes the project's root."""
+    the netlist already holds; $ROOT becomes root, by default the link to the project in a run's folder."""
     deck = Path(deck).resolve()
     return expand_lines(deck.read_text().splitlines()[1:], deck, netlist_cells, root)
 
